@@ -1,0 +1,52 @@
+# ==============================================================================
+# source.tcl : source row template, 2.72 um rows on unithd
+# ==============================================================================
+# All values in um, y measured from the centre of the bottom rail.
+
+namespace eval template {
+    variable name        source
+    variable magscale    0.005
+
+    # ---- row and site -------------------------------------------------------
+    variable row_height  2.72
+    variable site        unithd
+    variable site_width  0.46
+
+    # ---- rails --------------------------------------------------------------
+    variable met1_rail_width  0.48
+    variable li1_rail_width   0.17
+    variable rail_mcon_pitch  0.46
+    variable rail_mcon_first  0.23
+
+    # ---- wells and implants (y from, y to) ----------------------------------
+    variable nwell           {1.305 2.91}
+    variable nwell_overhang  0.19
+    variable nsdm            {-0.19 1.015}
+    variable psdm            {1.355 2.91}
+    variable hvtp            {1.25 2.72}
+    variable tap_nsdm        {{-0.19 0.19} {1.395 2.53}}
+    variable tap_psdm        {{0.19 0.975} {2.53 2.91}}
+
+    # ---- routing tracks (offset, pitch) -------------------------------------
+    variable li1_x   {0.23 0.46}
+    variable li1_y   {0.17 0.34}
+    variable met1    {0.17 0.34}
+    variable met2    {0.23 0.46}
+
+    # ---- pins and taps ------------------------------------------------------
+    variable pin_layer         li1
+    variable pin_crossings     2
+    variable tap_cell          fu_tap
+    variable tap_distance      15.0
+}
+
+# ---- unit helpers -----------------------------------------------------------
+proc template::units {um} {
+    variable magscale
+    return [expr {int(round($um / $magscale))}]
+}
+
+proc template::sites {count} {
+    variable site_width
+    return [expr {$count * $site_width}]
+}

@@ -1,0 +1,72 @@
+# ==============================================================================
+# lib.tcl : shared procedures for the project's test files
+# ==============================================================================
+
+namespace eval check {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable scratch ""
+}
+
+# ---- reporting --------------------------------------------------------------
+proc check::case {name body} {
+    if {[catch {uplevel 1 $body} message]} {
+        regsub -all {\s+} $message " " message
+        puts "FAIL $name : [string range $message 0 300]"
+    } else {
+        puts "PASS $name"
+    }
+}
+
+proc check::fail {message} {
+    return -code error $message
+}
+
+proc check::expect {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        return -code error $message
+    }
+}
+
+proc check::near {got want tolerance what} {
+    if {abs($got - $want) > $tolerance} {
+        return -code error "$what is $got, expected $want within $tolerance"
+    }
+}
+
+# ---- running commands -------------------------------------------------------
+# Runs a command, returns {exit-code output}; stderr is folded into output.
+proc check::run {args} {
+    set code 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set details [dict get $options -errorcode]
+        if {[lindex $details 0] eq "CHILDSTATUS"} {
+            set code [lindex $details 2]
+        } else {
+            set code 1
+        }
+    }
+    return [list $code $output]
+}
+
+# A folder of the test's own under build/tests, emptied first.
+proc check::scratch {name} {
+    variable root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+proc check::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc check::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
