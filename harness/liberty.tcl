@@ -1,0 +1,228 @@
+# ==============================================================================
+# liberty.tcl : reads cells and tables from a Liberty file
+# ==============================================================================
+# A group is a dict: type, name, attributes (key -> value), groups (list).
+
+namespace eval liberty {}
+
+# ---- reading ----------------------------------------------------------------
+proc liberty::read_file {path} {
+    if {![file readable $path]} {
+        error "liberty: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Text of one cell group, found without parsing the whole library.
+proc liberty::cell_text {text cell} {
+    set pattern "cell\\s*\\(\\s*\"?[string map {. \\.} $cell]\"?\\s*\\)\\s*\\\{"
+    if {![regexp -indices $pattern $text found]} {
+        error "liberty: no cell $cell"
+    }
+    set start [lindex $found 0]
+    set depth 0
+    set length [string length $text]
+    for {set at [lindex $found 1]} {$at < $length} {incr at} {
+        set char [string index $text $at]
+        if {$char eq "\{"} {
+            incr depth
+        } elseif {$char eq "\}"} {
+            incr depth -1
+            if {$depth == 0} {
+                return [string range $text $start $at]
+            }
+        }
+    }
+    error "liberty: cell $cell is cut off"
+}
+
+proc liberty::cell {path cell} {
+    set groups [parse [cell_text [read_file $path] $cell]]
+    if {[llength $groups] != 1} {
+        error "liberty: cell $cell did not parse as one group"
+    }
+    return [lindex $groups 0]
+}
+
+# ---- parsing ----------------------------------------------------------------
+proc liberty::tokens {text} {
+    regsub -all {/\*.*?\*/} $text " " text
+    regsub -all {\\\n} $text " " text
+    set found {}
+    set pattern {"[^"]*"|[A-Za-z0-9_.+\-!&|^*\[\]']+|[(){};:,]}
+    foreach token [regexp -all -inline $pattern $text] {
+        lappend found $token
+    }
+    return $found
+}
+
+proc liberty::parse {text} {
+    set tokens [tokens $text]
+    set at 0
+    set groups {}
+    while {$at < [llength $tokens]} {
+        lappend groups [group $tokens at]
+    }
+    return $groups
+}
+
+proc liberty::unquote {token} {
+    return [string trim $token \"]
+}
+
+# Reads "type (args) { body }" from tokens at index variable atName.
+proc liberty::group {tokens atName} {
+    upvar 1 $atName at
+    set type [lindex $tokens $at]
+    incr at
+    set arguments [arguments $tokens at]
+    if {[lindex $tokens $at] ne "\{"} {
+        error "liberty: group $type has no body near token $at"
+    }
+    incr at
+    set attributes [dict create]
+    set groups {}
+    while {1} {
+        if {$at >= [llength $tokens]} {
+            error "liberty: group $type is cut off"
+        }
+        set token [lindex $tokens $at]
+        if {$token eq "\}"} {
+            incr at
+            break
+        }
+        set next [lindex $tokens [expr {$at + 1}]]
+        if {$next eq ":"} {
+            set value [unquote [lindex $tokens [expr {$at + 2}]]]
+            if {[lindex $tokens [expr {$at + 3}]] ne ";"} {
+                error "liberty: attribute $token is not ended by ;"
+            }
+            dict set attributes $token $value
+            incr at 4
+        } elseif {$next eq "("} {
+            set start $at
+            incr at
+            set values [arguments $tokens at]
+            if {[lindex $tokens $at] eq "\{"} {
+                set at $start
+                lappend groups [group $tokens at]
+            } elseif {[lindex $tokens $at] eq ";"} {
+                dict set attributes $token $values
+                incr at
+            } else {
+                error "liberty: $token ( ... ) is followed by [lindex $tokens $at]"
+            }
+        } else {
+            error "liberty: unexpected token $token in group $type"
+        }
+    }
+    return [dict create type $type name [lindex $arguments 0] attributes $attributes groups $groups]
+}
+
+# Reads "( a, b, ... )" and returns the unquoted arguments.
+proc liberty::arguments {tokens atName} {
+    upvar 1 $atName at
+    if {[lindex $tokens $at] ne "("} {
+        error "liberty: expected ( near token $at"
+    }
+    incr at
+    set values {}
+    while {[lindex $tokens $at] ne ")"} {
+        if {$at >= [llength $tokens]} {
+            error "liberty: arguments are cut off"
+        }
+        set token [lindex $tokens $at]
+        if {$token ne ","} {
+            lappend values [unquote $token]
+        }
+        incr at
+    }
+    incr at
+    return $values
+}
+
+# ---- queries ----------------------------------------------------------------
+proc liberty::attribute {group key} {
+    set attributes [dict get $group attributes]
+    if {![dict exists $attributes $key]} {
+        error "liberty: [dict get $group type] [dict get $group name] has no $key"
+    }
+    return [dict get $attributes $key]
+}
+
+proc liberty::children {group type {name *}} {
+    set found {}
+    foreach child [dict get $group groups] {
+        if {[dict get $child type] eq $type && [string match $name [dict get $child name]]} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+proc liberty::pin {cell name} {
+    set found [children $cell pin $name]
+    if {[llength $found] != 1} {
+        error "liberty: cell [dict get $cell name] has [llength $found] pins named $name"
+    }
+    return [lindex $found 0]
+}
+
+# The timing or internal_power group of a pin for a related pin and when condition.
+proc liberty::arc {pin kind related {when ""}} {
+    set found {}
+    foreach group [children $pin $kind] {
+        set attributes [dict get $group attributes]
+        if {![dict exists $attributes related_pin] || [dict get $attributes related_pin] ne $related} continue
+        set condition [expr {[dict exists $attributes when] ? [dict get $attributes when] : ""}]
+        if {$condition eq $when} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "liberty: pin [dict get $pin name] has [llength $found] $kind groups from $related when \"$when\""
+    }
+    return [lindex $found 0]
+}
+
+# Value of a table at an exact grid point of its two indices.
+proc liberty::value {arc table index1 index2} {
+    set found [children $arc $table]
+    if {[llength $found] != 1} {
+        error "liberty: [llength $found] $table tables in the arc"
+    }
+    set group [lindex $found 0]
+    set rows [split [join [attribute $group index_1]] ", "]
+    set columns [split [join [attribute $group index_2]] ", "]
+    set rows [lsearch -all -inline -not -exact $rows ""]
+    set columns [lsearch -all -inline -not -exact $columns ""]
+    set row [nearest $rows $index1]
+    set column [nearest $columns $index2]
+    set values {}
+    foreach line [attribute $group values] {
+        foreach number [split $line ", "] {
+            if {$number ne ""} {
+                lappend values $number
+            }
+        }
+    }
+    if {[llength $values] != [llength $rows] * [llength $columns]} {
+        error "liberty: $table holds [llength $values] values for [llength $rows] by [llength $columns]"
+    }
+    return [lindex $values [expr {$row * [llength $columns] + $column}]]
+}
+
+# Index of a grid value, which must be on the grid within 0.1%.
+proc liberty::nearest {axis wanted} {
+    set index 0
+    foreach value $axis {
+        if {abs($value - $wanted) <= 1e-3 * abs($wanted)} {
+            return $index
+        }
+        incr index
+    }
+    error "liberty: $wanted is no point of the index {$axis}"
+}

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< nwell >>
+rect -38 261 130 582
+<< nsubdiff >>
+rect 25 305 67 479
+<< properties >>
+string FIXED_BBOX 0 0 92 544
+string MASKHINTS_NSDM 0 279 92 506
+string MASKHINTS_PSDM 0 506 92 582
+<< end >>

@@ -1,0 +1,45 @@
+# furow
+
+furow is a library of SKY130 standard cells for NULL Convention Logic (NCL).
+Its threshold gates hold their output until every input has returned to NULL, and are drawn by hand in Magic in 2.72 um rows that abut sky130_fd_sc_hd.
+A Magic Tcl retargeter is planned to derive a second library in 3.33 um rows, in the style of the kit's high-speed cells, from the same layouts.
+
+Every view except the layout and the schematic is rebuilt from source.
+Magic writes GDS and LEF, `signoff extract` writes the extracted netlist, a Tcl characteriser runs ngspice on that netlist and writes Liberty, and the Verilog models are generated from the same state tables as the Liberty statetables.
+A small NCL block is placed and routed with OpenROAD-flow-scripts to prove that the cells abut, tap and route in a real row.
+
+## 1 Cells
+
+The first release holds the cells below. The datasheet (doc/datasheet.rst) gives their sizes, devices and timing.
+
+| Cell | Function | Transistors |
+|---|---|---|
+| fu_inv_1 | Y = !A | 2 |
+| fu_th22_1 | Z set when A and B are high, reset when both are low, held otherwise | 12 |
+| fu_tap | ties nwell to VPWR and substrate to VGND | 0 |
+| fu_fill | filler | 0 |
+
+## 2 Building and testing
+
+The library is built from the project root with
+
+    make
+
+and the tests are run with
+
+    make test
+
+which ends with a line "N passed, N failed".
+`make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
+Everything built lies below build/.
+
+## 3 Sign-off
+
+The project needs the command `signoff`, installed on the build machine, as its sign-off tool.
+`signoff run signoff/source.toml` judges the built library and its routed block, and only a last line of SIGNOFF PASS is signed off.
+Items that are not met yet, and the cells, faults and steps not built yet, are listed in signoff/pending with their reasons.
+`.ci/run` installs what it needs, builds, runs the tests and runs signoff on a clean clone.
+
+## 4 Tools
+
+The build uses Magic, Netgen, KLayout with its Python module, ngspice, OpenROAD with OpenROAD-flow-scripts, OpenSTA, Yosys, Icarus Verilog, tclsh with tcllib, and the sky130A process kit in PDK_ROOT.
