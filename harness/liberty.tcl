@@ -188,19 +188,31 @@ proc liberty::arc {pin kind related {when ""}} {
     return [lindex $found 0]
 }
 
-# Value of a table at an exact grid point of its two indices.
-proc liberty::value {arc table index1 index2} {
+# Indices of a library's table template, for tables that give none of their own.
+proc liberty::template {text name} {
+    set pattern "(lu_table_template|power_lut_template)\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{\[^\}\]*\\\}"
+    if {![regexp $pattern $text found]} {
+        error "liberty: no table template $name"
+    }
+    set group [lindex [parse $found] 0]
+    return [dict get $group attributes]
+}
+
+# Value of a table at a point of its two indices.
+proc liberty::value {arc table index1 index2 {templates {}}} {
     set found [children $arc $table]
     if {[llength $found] != 1} {
         error "liberty: [llength $found] $table tables in the arc"
     }
     set group [lindex $found 0]
+    set attributes [dict get $group attributes]
+    if {![dict exists $attributes index_1] && [dict exists $templates [dict get $group name]]} {
+        set group [dict merge $group [dict create attributes [dict merge [dict get $templates [dict get $group name]] $attributes]]]
+    }
     set rows [split [join [attribute $group index_1]] ", "]
     set columns [split [join [attribute $group index_2]] ", "]
     set rows [lsearch -all -inline -not -exact $rows ""]
     set columns [lsearch -all -inline -not -exact $columns ""]
-    set row [nearest $rows $index1]
-    set column [nearest $columns $index2]
     set values {}
     foreach line [attribute $group values] {
         foreach number [split $line ", "] {
@@ -212,17 +224,36 @@ proc liberty::value {arc table index1 index2} {
     if {[llength $values] != [llength $rows] * [llength $columns]} {
         error "liberty: $table holds [llength $values] values for [llength $rows] by [llength $columns]"
     }
-    return [lindex $values [expr {$row * [llength $columns] + $column}]]
+
+    # Bilinear between the grid points around the wanted one
+    lassign [bracket $rows $index1] row0 row1 rowShare
+    lassign [bracket $columns $index2] column0 column1 columnShare
+    set count [llength $columns]
+    set value 0.0
+    foreach row [list $row0 $row1] rowWeight [list [expr {1 - $rowShare}] $rowShare] {
+        foreach column [list $column0 $column1] columnWeight [list [expr {1 - $columnShare}] $columnShare] {
+            set entry [lindex $values [expr {$row * $count + $column}]]
+            set value [expr {$value + $rowWeight * $columnWeight * $entry}]
+        }
+    }
+    return $value
 }
 
-# Index of a grid value, which must be on the grid within 0.1%.
-proc liberty::nearest {axis wanted} {
-    set index 0
-    foreach value $axis {
-        if {abs($value - $wanted) <= 1e-3 * abs($wanted)} {
-            return $index
+# Grid points around a value and its share of the way between them.
+# A value within 0.1% of a grid point takes that point alone.
+proc liberty::bracket {axis wanted} {
+    set last [expr {[llength $axis] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        if {abs([lindex $axis $index] - $wanted) <= 1e-3 * abs($wanted)} {
+            return [list $index $index 0.0]
         }
-        incr index
     }
-    error "liberty: $wanted is no point of the index {$axis}"
+    for {set index 0} {$index < $last} {incr index} {
+        set low [lindex $axis $index]
+        set high [lindex $axis [expr {$index + 1}]]
+        if {$wanted > $low && $wanted < $high} {
+            return [list $index [expr {$index + 1}] [expr {($wanted - $low) / ($high - $low)}]]
+        }
+    }
+    error "liberty: $wanted lies outside the index {$axis}"
 }
