@@ -11,3 +11,11 @@ PYTHON_EXE ?= python3
 
 implants: $(CELLS:%=$(BUILD)/gds/%.gds)
 	$(PYTHON_EXE) harness/implants.py $^
+
+# ==============================================================================
+# datasheet tables
+# ==============================================================================
+.PHONY: datasheet
+
+datasheet:
+	tclsh harness/datasheet.tcl doc/tables

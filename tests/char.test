@@ -1,0 +1,384 @@
+# ==============================================================================
+# char.test : characteriser, Liberty writer and Verilog generator
+# ==============================================================================
+
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $check::root char characterise.tcl]
+source [file join $check::root char verilog.tcl]
+
+set cases     [file join $check::root tests cases char]
+set tables    [file join $check::root cells model]
+set extracted [file join $check::root build extracted fu_th22_1.spice]
+set built     [file join $check::root build lib source]
+set typical   [file join $built furow_source__tt_025C_1v80.lib]
+
+proc expect_error {body pattern} {
+    if {![catch {uplevel 1 $body} message]} {
+        check::fail "no error, expected one matching '$pattern'"
+    }
+    if {![regexp -- $pattern $message]} {
+        check::fail "error '$message' does not match '$pattern'"
+    }
+}
+
+proc need {path} {
+    if {![file exists $path]} {
+        check::fail "$path is missing; run make char first"
+    }
+}
+
+# ==============================================================================
+# state tables
+# ==============================================================================
+check::case th22_arcs {
+    set model [model::read [file join $tables fu_th22_1.table]]
+    set found {}
+    foreach case [model::cases $model A] {
+        dict for {output edge} [dict get $case switched] {
+            lappend found [list [dict get $case edge] $edge [dict get $case side]]
+        }
+    }
+    check::expect {[lsort $found] eq [lsort {{fall fall {B 0}} {rise rise {B 1}}}]} "A switches Z as $found"
+}
+
+check::case th22_states {
+    set model [model::read [file join $tables fu_th22_1.table]]
+    set whens [lsort [lmap state [model::states $model] {dict get $state when}]]
+    set wanted [lsort {!A&!B&!Z A&B&Z A&!B&!Z A&!B&Z !A&B&!Z !A&B&Z}]
+    check::expect {$whens eq $wanted} "leakage states are $whens"
+}
+
+check::case th23_side_states {
+    set model [model::read [file join $cases th23.table]]
+    set rise {}
+    set fall {}
+    foreach case [model::cases $model A] {
+        if {![dict exists $case switched Z]} continue
+        if {[dict get $case switched Z] eq "rise"} {
+            lappend rise [dict values [dict get $case side]]
+        } else {
+            lappend fall [dict values [dict get $case side]]
+        }
+    }
+    set rise_when [model::cover {B C} [lsort -unique $rise]]
+    set fall_when [model::cover {B C} [lsort -unique $fall]]
+    check::expect {$rise_when eq "!B&C | B&!C"} "A rise condition is '$rise_when'"
+    check::expect {$fall_when eq "!B&!C"} "A fall condition is '$fall_when'"
+}
+
+check::case inverter_function {
+    set model [model::read [file join $tables fu_inv_1.table]]
+    check::expect {[model::function $model Y] eq "!A"} "function is [model::function $model Y]"
+}
+
+check::case th22_primitive {
+    set model [model::read [file join $tables fu_th22_1.table]]
+    set rows [lmap row [char::udp_rows $model] {join [concat [lindex $row 0] : [lindex $row 1] : [lindex $row 2]]}]
+    set wanted {{0 0 : ? : 0} {0 1 : ? : -} {0 x : 0 : -} {1 0 : ? : -} {1 1 : ? : 1} {1 x : 1 : -} {x 0 : 0 : -} {x 1 : 1 : -}}
+    check::expect {$rows eq $wanted} "rows are $rows"
+}
+
+check::case table_missing {
+    expect_error {model::read [file join $cases absent.table]} {is missing}
+}
+
+check::case table_bad_symbol {
+    expect_error {model::read [file join $cases bad_symbol.table]} {'Q' is not one of}
+}
+
+check::case table_short_row {
+    expect_error {model::read [file join $cases short_row.table]} {2 inputs expected, found 1}
+}
+
+check::case table_conflict {
+    expect_error {model::read [file join $cases conflict.table]} {rows disagree for inputs 1 1}
+}
+
+check::case table_uncovered {
+    expect_error {model::read [file join $cases uncovered.table]} {no row covers inputs}
+}
+
+# ==============================================================================
+# picks and limits
+# ==============================================================================
+check::case greatest_both_orders {
+    check::expect {[char::greatest {1.2e-10 1.3e-10}] == 1.3e-10} "slowest of rising order"
+    check::expect {[char::greatest {1.3e-10 1.2e-10}] == 1.3e-10} "slowest of falling order"
+    expect_error {char::greatest {}} {no value}
+}
+
+check::case level_limit {
+    set vdd 1.8
+    check::expect {[char::at_level [expr {1.8 - 0.0099 * $vdd}] 1 $vdd]} "just inside the high rail"
+    check::expect {![char::at_level [expr {1.8 - 0.0101 * $vdd}] 1 $vdd]} "just past the high rail"
+    check::expect {[char::at_level [expr {0.0099 * $vdd}] 0 $vdd]} "just inside the low rail"
+    check::expect {![char::at_level [expr {0.0101 * $vdd}] 0 $vdd]} "just past the low rail"
+}
+
+check::case measures_read {
+    set text "m0_z_delay          =  1.234500e-10 targ= 2e-9 trig= 1.9e-9\nm0_z_slew = 4.5e-11\n"
+    set values [char::measures $text {m0_z_delay m0_z_slew} test]
+    check::near [dict get $values m0_z_delay] 1.2345e-10 1e-16 delay
+}
+
+check::case measures_missing {
+    expect_error {char::measures "m0_z_delay = 1e-10\n" {m0_z_delay m0_z_slew} test} {m0_z_slew is missing}
+}
+
+check::case measures_garbled {
+    expect_error {char::measures "m0_z_delay = 1.2e-1O\n" {m0_z_delay} test} {not a number}
+    expect_error {char::measures "m0_z_delay = nan\n" {m0_z_delay} test} {not a number}
+    expect_error {char::measures "m0_z_delay = 1e-10\nm0_z_delay = 2e-10\n" {m0_z_delay} test} {appears twice}
+}
+
+check::case failed_measure_lines {
+    set text "Error: measure  m3_z_delay  when(WHEN) : out of interval\n meas tran m3_z_slew when v(z)=0.9 rise=1 failed!\n"
+    set names [char::failed_measures $text]
+    check::expect {$names eq {m3_z_delay m3_z_slew}} "names are $names"
+}
+
+check::case corner_names {
+    set corner [char::corner ff_n40C_1v95]
+    check::expect {[dict get $corner temperature] == -40 && [dict get $corner vdd] == 1.95} "corner is $corner"
+    set corner [char::corner ss_100C_1v60]
+    check::expect {[dict get $corner process] eq "ss" && [dict get $corner vdd] == 1.6} "corner is $corner"
+    expect_error {char::corner nokit_025C_1v80} {not of the form}
+}
+
+check::case kit_grid {
+    set grid [char::grid]
+    check::expect {[llength [dict get $grid slews]] == 7 && [llength [dict get $grid loads]] == 7} "grid is $grid"
+    check::expect {[lindex [dict get $grid slews] 0] == 0.01 && [lindex [dict get $grid slews] end] == 1.5} "slews [dict get $grid slews]"
+    check::expect {[lindex [dict get $grid loads] 0] == 0.0005} "loads [dict get $grid loads]"
+    set thresholds [char::thresholds]
+    check::expect {$thresholds eq {delay 0.5 output 0.5 lower 0.2 upper 0.8}} "thresholds $thresholds"
+}
+
+check::case kit_missing {
+    set saved $char::grid_cell
+    set char::grid_cell nokit__inv_1
+    set failed [catch {char::grid} message]
+    set char::grid_cell $saved
+    check::expect {$failed && [string match "*no cell nokit__inv_1*" $message]} "grid of nokit gave '$message'"
+}
+
+check::case specify_greatest_both_orders {
+    set saved $char::specify_point
+    set char::specify_point {1 1}
+    set library [reader::read_file [file join $cases two_arcs.lib]]
+    set results {}
+    foreach cell {slow_first slow_last} {
+        set delays [char::path_delays [reader::child $library cell $cell] [dict create cell $cell outputs Z]]
+        lappend results [dict get $delays {A Z} rise] [dict get $delays {A Z} fall]
+    }
+    set char::specify_point $saved
+    foreach got $results want {0.4 0.08 0.4 0.08} {
+        check::near $got $want 1e-9 "specify delay"
+    }
+}
+
+check::case liberty_garbled {
+    set folder [check::scratch char_garbled]
+    check::write_file [file join $folder cut.lib] "library (\"cut\") \{\n    cell (\"x\") \{\n"
+    expect_error {reader::read_file [file join $folder cut.lib]} {not closed|exactly one}
+}
+
+# ==============================================================================
+# failure cases
+# ==============================================================================
+# Each bad run must stop the characteriser and then leave no Liberty, even
+# where an older one stood at the same path.
+proc failed_run {name netlist pattern} {
+    set folder [check::scratch char_$name]
+    set out [file join $folder fu_th22_1 tt_025C_1v80 A]
+    lassign [check::run tclsh [file join $check::root char characterise.tcl] -cell fu_th22_1 \
+        -corner tt_025C_1v80 -pin A -netlist $netlist -out $out -points {{0 0}}] code output
+    check::expect {$code != 0} "characterise passed"
+    check::expect {[regexp -- $pattern $output]} "message was: $output"
+    check::expect {![file exists [file join $out result]]} "a result was written"
+
+    set liberty [file join $folder lib furow_source__tt_025C_1v80.lib]
+    check::write_file $liberty "stale\n"
+    lassign [check::run tclsh [file join $check::root char liberty.tcl] -corner tt_025C_1v80 \
+        -cells fu_th22_1 -results $folder -out $liberty] code output
+    check::expect {$code != 0} "the Liberty writer passed"
+    check::expect {[string match "*result*is missing*" $output]} "Liberty message was: $output"
+    check::expect {![file exists $liberty]} "a Liberty was left behind"
+}
+
+check::case missing_netlist {
+    failed_run missing [file join $cases absent.spice] {netlist .*absent.spice is missing}
+}
+
+check::case ngspice_error {
+    failed_run error [file join $cases bad_model.spice] {ngspice failed: .*unknown subckt}
+}
+
+check::case unparsed_measure {
+    failed_run unparsed [file join $cases stuck_output.spice] {could not take the measure m0_z_delay}
+}
+
+check::case verilog_missing_liberty {
+    set folder [check::scratch char_verilog]
+    set out [file join $folder furow_source.v]
+    check::write_file $out "stale\n"
+    lassign [check::run tclsh [file join $check::root char verilog.tcl] -cells fu_th22_1 \
+        -liberty [file join $folder absent.lib] -out $out] code output
+    check::expect {$code != 0} "the Verilog generator passed"
+    check::expect {[string match "*absent.lib is missing*" $output]} "message was: $output"
+    check::expect {![file exists $out]} "a Verilog file was left behind"
+}
+
+# ==============================================================================
+# accuracy against a 1 ps step
+# ==============================================================================
+# One grid point of fu_th22_1 pin A, a rise and a fall of Z, each within a
+# fifth of the arcs allowance of max(5%, 2 ps).
+check::case accuracy_1ps {
+    need $extracted
+    set folder [check::scratch char_accuracy]
+    set results {}
+    foreach {name step} {adaptive "" fixed 1e-12} {
+        char::characterise [list -cell fu_th22_1 -corner tt_025C_1v80 -pin A -netlist $extracted \
+            -out [file join $folder $name] -points {{3 3}} -step $step]
+        dict set results $name [char::read_result [file join $folder $name result]]
+    }
+    set edges {}
+    foreach adaptive [dict get $results adaptive arcs] fixed [dict get $results fixed arcs] {
+        lappend edges [dict get $adaptive edge]
+        foreach kind {delay slew} {
+            set got [lindex [dict get $adaptive $kind] 3 3]
+            set want [lindex [dict get $fixed $kind] 3 3]
+            set allowance [expr {max(0.05 * abs($want), 2e-12)}]
+            if {abs($got - $want) > 0.2 * $allowance} {
+                check::fail "[dict get $adaptive edge] $kind is [format %.4g $got] s, the 1 ps run gives [format %.4g $want] s"
+            }
+        }
+    }
+    check::expect {[lsort $edges] eq {fall rise}} "edges were $edges"
+}
+
+# ==============================================================================
+# figures that signoff does not simulate
+# ==============================================================================
+check::case table_limits {
+    need $typical
+    set grid [char::grid]
+    set library [reader::read_file $typical]
+    foreach cell [reader::children $library cell] {
+        foreach pin [reader::children $cell pin] {
+            set direction [reader::attribute $pin direction]
+            set name "[lindex [dict get $cell names] 0] [lindex [dict get $pin names] 0]"
+            if {$direction eq "output"} {
+                check::near [reader::attribute $pin max_capacitance] [lindex [dict get $grid loads] end] 1e-9 "max_capacitance of $name"
+            } elseif {$direction eq "input"} {
+                check::near [reader::attribute $pin max_transition] [lindex [dict get $grid slews] end] 1e-9 "max_transition of $name"
+            }
+        }
+    }
+}
+
+check::case specify_entry {
+    need $typical
+    need [file join $built furow_source.v]
+    set text [check::read_file [file join $built furow_source.v]]
+    set library [reader::read_file $typical]
+    lassign $char::specify_point i j
+    foreach {cell related output} {fu_inv_1 A Y fu_th22_1 A Z fu_th22_1 B Z} {
+        if {![regexp "module $cell .*?\\($related => $output\\) = \\((\[0-9.\]+), (\[0-9.\]+)\\);" $text -> rise fall]} {
+            check::fail "no specify path $related => $output in $cell"
+        }
+        foreach {kind value} [list cell_rise $rise cell_fall $fall] {
+            set entries {}
+            foreach timing [reader::children [reader::child [reader::child $library cell $cell] pin $output] timing] {
+                if {[reader::attribute $timing related_pin] ne $related} continue
+                foreach table [reader::children $timing $kind] {
+                    lappend entries [lindex [reader::values $table] $i $j]
+                }
+            }
+            check::near $value [char::greatest $entries] 0.0005 "$cell $related => $output $kind"
+        }
+    }
+}
+
+# A second simulation, written apart from the characteriser with a 1 ps step
+# and meas integ, gives the internal energy of each edge of Z and the leakage
+# of one held state. A swapped edge or state, or a factor of 2, shows here.
+check::case energy_second_simulation {
+    need $extracted
+    need $typical
+    set folder [check::scratch char_energy]
+    set grid [char::grid]
+    set slew [expr {[lindex [dict get $grid slews] 2] * 1e-9}]
+    set load [expr {[lindex [dict get $grid loads] 1] * 1e-12}]
+    set ramp [expr {$slew / 0.6}]
+    set models [char::expand $char::models]
+    set deck [join [list \
+        "* second simulation of fu_th22_1 energy and leakage" \
+        ".lib \"$models\" tt" \
+        ".include \"$extracted\"" \
+        ".temp 25" \
+        "xrise a1 b1 0 0 vpb1 vpwr1 z1 fu_th22_1" \
+        "vpwr1 vpwr1 0 1.8" "vpb1 vpb1 0 1.8" \
+        "vb1 b1 0 pwl(0 0 2n 0 2.05n 1.8)" \
+        "va1 a1 0 pwl(0 0 6n 0 [expr {6e-9 + $ramp}] 1.8)" \
+        "c1 z1 0 $load" \
+        "xfall a2 b2 0 0 vpb2 vpwr2 z2 fu_th22_1" \
+        "vpwr2 vpwr2 0 1.8" "vpb2 vpb2 0 1.8" \
+        "vb2 b2 0 pwl(0 1.8 2n 1.8 2.05n 0)" \
+        "va2 a2 0 pwl(0 1.8 6n 1.8 [expr {6e-9 + $ramp}] 0)" \
+        "c2 z2 0 $load" \
+        "xhold a3 b3 0 0 vpb3 vpwr3 z3 fu_th22_1" \
+        "vpwr3 vpwr3 0 1.8" "vpb3 vpb3 0 1.8" "va3 a3 0 1.8" "vb3 b3 0 0" \
+        ".nodeset v(z3)=1.8" \
+        ".control" \
+        "option gmin=1e-15" \
+        "op" \
+        "let held = -1.8*(i(vpwr3)+i(vpb3))" \
+        "print held" \
+        "option gmin=1e-12" \
+        "tran 1p 12n 0 1p" \
+        "meas tran qrise integ i(vpwr1) from=6n to=12n" \
+        "meas tran qrisewell integ i(vpb1) from=6n to=12n" \
+        "meas tran qfall integ i(vpwr2) from=6n to=12n" \
+        "meas tran qfallwell integ i(vpb2) from=6n to=12n" \
+        "quit" ".endc" ".end"] \n]
+    check::write_file [file join $folder deck.sp] $deck\n
+    char::spiceinit $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
+    lassign [check::run sh -c "cd $folder && ngspice -b deck.sp"] code output
+    foreach name {qrise qrisewell qfall qfallwell} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> charge($name)]} {
+            check::fail "the second simulation gave no $name"
+        }
+    }
+    if {![regexp -line {^held\s*=\s*(\S+)} $output -> held]} {
+        check::fail "the second simulation gave no leakage"
+    }
+    set rise [expr {-1.8 * ($charge(qrise) + $charge(qrisewell)) - $load * 1.8 * 1.8}]
+    set fall [expr {-1.8 * ($charge(qfall) + $charge(qfallwell))}]
+
+    set library [reader::read_file $typical]
+    set pin [reader::child [reader::child $library cell fu_th22_1] pin Z]
+    set stated {}
+    foreach power [reader::children $pin internal_power] {
+        if {[reader::attribute $power related_pin] ne "A"} continue
+        foreach edge {rise fall} {
+            foreach table [reader::children $power ${edge}_power] {
+                dict set stated $edge [expr {[lindex [reader::values $table] 2 1] * 1e-12}]
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        set want [set $edge]
+        check::near [dict get $stated $edge] $want [expr {0.05 * abs($want) + 0.2e-15}] "$edge energy of Z from A"
+    }
+    set leakage ""
+    foreach group [reader::children [reader::child $library cell fu_th22_1] leakage_power] {
+        if {[reader::attribute $group when] eq "A&!B&Z"} {
+            set leakage [expr {[reader::attribute $group value] * 1e-12}]
+        }
+    }
+    check::expect {$leakage ne ""} "no leakage for A&!B&Z"
+    check::near $leakage $held [expr {0.05 * $held}] "leakage when A&!B&Z"
+}
