@@ -51,7 +51,7 @@ endef
 $(foreach corner,$(CORNERS),$(eval $(call char_liberty,$(corner))))
 
 # ---- Verilog ----------------------------------------------------------------
-$(CHAR_VERILOG): $(CHAR_TYPICAL) $(CELLS:%=$(CHAR_TABLES)/%.table) char/verilog.tcl char/liberty_reader.tcl $(CHAR_COMMON)
+$(CHAR_VERILOG): $(CHAR_TYPICAL) $(CELLS:%=$(CHAR_TABLES)/%.table) char/verilog.tcl harness/liberty.tcl $(CHAR_COMMON)
 	@echo "verilog"
 	@tclsh char/verilog.tcl -cells "$(CELLS)" -liberty $< -out $@
 

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
-source [file join [file dirname [info script]] liberty_reader.tcl]
+source [file join [file dirname [info script]] .. harness liberty.tcl]
 
 namespace eval char {
     # specify delays are read at this slew and load index, counted from 0
@@ -108,12 +108,12 @@ proc char::path_delays {cell_group model} {
     lassign $specify_point i j
     set delays [dict create]
     foreach output [dict get $model outputs] {
-        set pin [reader::child $cell_group pin $output]
-        foreach timing [reader::children $pin timing] {
-            set related [reader::attribute $timing related_pin]
+        set pin [liberty::child $cell_group pin $output]
+        foreach timing [liberty::children $pin timing] {
+            set related [liberty::attribute $timing related_pin]
             foreach {kind edge} {cell_rise rise cell_fall fall} {
-                foreach table [reader::children $timing $kind] {
-                    set value [lindex [reader::values $table] $i $j]
+                foreach table [liberty::children $timing $kind] {
+                    set value [lindex [liberty::rows $table] $i $j]
                     if {![string is double -strict $value]} {
                         error "[dict get $model cell] $related to $output: $kind has no entry at $i $j"
                     }
@@ -157,7 +157,7 @@ proc char::module_lines {model library} {
 
     if {[llength $inputs]} {
         lappend lines "" "    ${cell}_udp state ([join $signals {, }]);"
-        set cell_group [reader::child $library cell $cell]
+        set cell_group [liberty::child $library cell $cell]
         set delays [char::path_delays $cell_group $model]
         if {[dict size $delays] == 0} {
             error "$cell has no timing arc in the typical Liberty"
@@ -186,7 +186,7 @@ proc char::verilog {arguments} {
     set out [dict get $options out]
     file delete -force $out $out.tmp
 
-    set library [reader::read_file [dict get $options liberty]]
+    set library [liberty::library [dict get $options liberty]]
     set name [file rootname [file tail $out]]
     set guard [string toupper [regsub -all {\W} $name _]]_V
     set lines [list \

@@ -144,6 +144,15 @@ proc liberty::arguments {tokens atName} {
     return $values
 }
 
+# The one library group of a whole file.
+proc liberty::library {path} {
+    set groups [parse [read_file $path]]
+    if {[llength $groups] != 1 || [dict get [lindex $groups 0] type] ne "library"} {
+        error "liberty: $path does not hold exactly one library group"
+    }
+    return [lindex $groups 0]
+}
+
 # ---- queries ----------------------------------------------------------------
 proc liberty::attribute {group key} {
     set attributes [dict get $group attributes]
@@ -161,6 +170,23 @@ proc liberty::children {group type {name *}} {
         }
     }
     return $found
+}
+
+proc liberty::child {group type name} {
+    set found [children $group $type $name]
+    if {[llength $found] != 1} {
+        error "liberty: [dict get $group type] [dict get $group name] has [llength $found] $type groups named $name"
+    }
+    return [lindex $found 0]
+}
+
+# Table values as a list of rows of numbers.
+proc liberty::rows {table} {
+    set rows {}
+    foreach row [attribute $table values] {
+        lappend rows [lmap value [split $row ,] {string trim $value}]
+    }
+    return $rows
 }
 
 proc liberty::pin {cell name} {

@@ -165,10 +165,10 @@ check::case kit_missing {
 check::case specify_greatest_both_orders {
     set saved $char::specify_point
     set char::specify_point {1 1}
-    set library [reader::read_file [file join $cases two_arcs.lib]]
+    set library [liberty::library [file join $cases two_arcs.lib]]
     set results {}
     foreach cell {slow_first slow_last} {
-        set delays [char::path_delays [reader::child $library cell $cell] [dict create cell $cell outputs Z]]
+        set delays [char::path_delays [liberty::child $library cell $cell] [dict create cell $cell outputs Z]]
         lappend results [dict get $delays {A Z} rise] [dict get $delays {A Z} fall]
     }
     set char::specify_point $saved
@@ -180,7 +180,7 @@ check::case specify_greatest_both_orders {
 check::case liberty_garbled {
     set folder [check::scratch char_garbled]
     check::write_file [file join $folder cut.lib] "library (\"cut\") \{\n    cell (\"x\") \{\n"
-    expect_error {reader::read_file [file join $folder cut.lib]} {not closed|exactly one}
+    expect_error {liberty::library [file join $folder cut.lib]} {cut off|exactly one}
 }
 
 # ==============================================================================
@@ -225,7 +225,7 @@ check::case verilog_missing_liberty {
     lassign [check::run tclsh [file join $check::root char verilog.tcl] -cells fu_th22_1 \
         -liberty [file join $folder absent.lib] -out $out] code output
     check::expect {$code != 0} "the Verilog generator passed"
-    check::expect {[string match "*absent.lib is missing*" $output]} "message was: $output"
+    check::expect {[string match "*cannot read*absent.lib*" $output]} "message was: $output"
     check::expect {![file exists $out]} "a Verilog file was left behind"
 }
 
@@ -264,15 +264,15 @@ check::case accuracy_1ps {
 check::case table_limits {
     need $typical
     set grid [char::grid]
-    set library [reader::read_file $typical]
-    foreach cell [reader::children $library cell] {
-        foreach pin [reader::children $cell pin] {
-            set direction [reader::attribute $pin direction]
-            set name "[lindex [dict get $cell names] 0] [lindex [dict get $pin names] 0]"
+    set library [liberty::library $typical]
+    foreach cell [liberty::children $library cell] {
+        foreach pin [liberty::children $cell pin] {
+            set direction [liberty::attribute $pin direction]
+            set name "[dict get $cell name] [dict get $pin name]"
             if {$direction eq "output"} {
-                check::near [reader::attribute $pin max_capacitance] [lindex [dict get $grid loads] end] 1e-9 "max_capacitance of $name"
+                check::near [liberty::attribute $pin max_capacitance] [lindex [dict get $grid loads] end] 1e-9 "max_capacitance of $name"
             } elseif {$direction eq "input"} {
-                check::near [reader::attribute $pin max_transition] [lindex [dict get $grid slews] end] 1e-9 "max_transition of $name"
+                check::near [liberty::attribute $pin max_transition] [lindex [dict get $grid slews] end] 1e-9 "max_transition of $name"
             }
         }
     }
@@ -282,7 +282,7 @@ check::case specify_entry {
     need $typical
     need [file join $built furow_source.v]
     set text [check::read_file [file join $built furow_source.v]]
-    set library [reader::read_file $typical]
+    set library [liberty::library $typical]
     lassign $char::specify_point i j
     foreach {cell related output} {fu_inv_1 A Y fu_th22_1 A Z fu_th22_1 B Z} {
         if {![regexp "module $cell .*?\\($related => $output\\) = \\((\[0-9.\]+), (\[0-9.\]+)\\);" $text -> rise fall]} {
@@ -290,10 +290,10 @@ check::case specify_entry {
         }
         foreach {kind value} [list cell_rise $rise cell_fall $fall] {
             set entries {}
-            foreach timing [reader::children [reader::child [reader::child $library cell $cell] pin $output] timing] {
-                if {[reader::attribute $timing related_pin] ne $related} continue
-                foreach table [reader::children $timing $kind] {
-                    lappend entries [lindex [reader::values $table] $i $j]
+            foreach timing [liberty::children [liberty::child [liberty::child $library cell $cell] pin $output] timing] {
+                if {[liberty::attribute $timing related_pin] ne $related} continue
+                foreach table [liberty::children $timing $kind] {
+                    lappend entries [lindex [liberty::rows $table] $i $j]
                 }
             }
             check::near $value [char::greatest $entries] 0.0005 "$cell $related => $output $kind"
@@ -358,14 +358,14 @@ check::case energy_second_simulation {
     set rise [expr {-1.8 * ($charge(qrise) + $charge(qrisewell)) - $load * 1.8 * 1.8}]
     set fall [expr {-1.8 * ($charge(qfall) + $charge(qfallwell))}]
 
-    set library [reader::read_file $typical]
-    set pin [reader::child [reader::child $library cell fu_th22_1] pin Z]
+    set library [liberty::library $typical]
+    set pin [liberty::child [liberty::child $library cell fu_th22_1] pin Z]
     set stated {}
-    foreach power [reader::children $pin internal_power] {
-        if {[reader::attribute $power related_pin] ne "A"} continue
+    foreach power [liberty::children $pin internal_power] {
+        if {[liberty::attribute $power related_pin] ne "A"} continue
         foreach edge {rise fall} {
-            foreach table [reader::children $power ${edge}_power] {
-                dict set stated $edge [expr {[lindex [reader::values $table] 2 1] * 1e-12}]
+            foreach table [liberty::children $power ${edge}_power] {
+                dict set stated $edge [expr {[lindex [liberty::rows $table] 2 1] * 1e-12}]
             }
         }
     }
@@ -374,9 +374,9 @@ check::case energy_second_simulation {
         check::near [dict get $stated $edge] $want [expr {0.05 * abs($want) + 0.2e-15}] "$edge energy of Z from A"
     }
     set leakage ""
-    foreach group [reader::children [reader::child $library cell fu_th22_1] leakage_power] {
-        if {[reader::attribute $group when] eq "A&!B&Z"} {
-            set leakage [expr {[reader::attribute $group value] * 1e-12}]
+    foreach group [liberty::children [liberty::child $library cell fu_th22_1] leakage_power] {
+        if {[liberty::attribute $group when] eq "A&!B&Z"} {
+            set leakage [expr {[liberty::attribute $group value] * 1e-12}]
         }
     }
     check::expect {$leakage ne ""} "no leakage for A&!B&Z"
