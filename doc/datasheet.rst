@@ -1,0 +1,136 @@
+==========================================
+furow source library datasheet
+==========================================
+
+1 Design
+========
+
+The furow source library holds SKY130 standard cells for NULL Convention Logic.
+Each threshold gate is a static gate with hysteresis: an inner node ZN is pulled low by the set network and high by the reset network, two hold networks keep it while neither fires, and an output inverter drives the output.
+The cells are drawn by hand in Magic in 2.72 um rows on the kit's site unithd, so they abut sky130_fd_sc_hd cells in the same row.
+Devices are nfet_01v8 and pfet_01v8_hvt at L = 0.15 um, and every cell is tapless apart from fu_tap.
+
+fu_th22_1 is the C-element of NCL.
+Its set network is NMOS A and B in series, its reset network is PMOS A and B in series, the hold-1 network is an NMOS gated by Z in series with NMOS A and B in parallel, and the hold-0 network is a PMOS gated by Z in series with PMOS A and B in parallel.
+Z therefore rises when A and B are both high, falls when both are low, and holds in the two mixed states.
+
+2 Row template
+==============
+
+Every cell follows the template below, which tech/source.tcl holds and every script reads.
+The values are in um, with y measured from the centre of the bottom rail.
+Magic grows the implants only around diffusion, so each cell sets MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP to the full-width rows.
+fu_tap has split implant rows instead, so that its n-tap lies under nsdm alone and its p-tap under psdm alone.
+fu_th22_1 also carries a full-width npc hint (MASKHINTS_NPC, y 0.975 to 1.345), because its poly contact sits near the cell edge and its npc must merge with that of kit neighbours to meet npc.2.
+
+.. include:: tables/template.rst
+
+3 Cells
+=======
+
+The table below gives the outline and devices of each cell beside the kit cell nearest to it.
+fu_th22_1 is compared with sky130_fd_sc_hd__maj3_1, which is a C-element when its output is fed back to one input.
+Sizes come from lib/source/furow_source.lef and the kit's LEF, and devices from the hand-written CDL and the kit's CDL.
+
+.. include:: tables/cells.rst
+
+fu_tap has the ports VGND and VPWR only, as the kit's tapvpwrvgnd_1.
+Its n-tap ties the nwell to VPWR and its p-tap ties the substrate to VGND through li1 and the rails.
+fu_fill has the four supply ports and no device.
+
+Each signal pin lies on li1 and covers the li1 track crossings below, at each of which an mcon fits inside the pin.
+
+============  =====  ===========================================================
+Cell          Pin    Track crossings covered (x, y in um)
+============  =====  ===========================================================
+fu_inv_1      A      (0.23, 1.19), (0.69, 1.19)
+fu_inv_1      Y      (1.15, 0.51), (1.15, 0.85), (1.15, 1.19), (1.15, 1.53), (1.15, 1.87), (1.15, 2.21)
+fu_th22_1     A      (0.69, 1.53), (1.15, 1.53), (1.61, 1.53), (1.61, 1.19)
+fu_th22_1     B      (0.69, 1.19), (1.15, 1.19)
+fu_th22_1     Z      (2.99, 1.53), (3.45, 1.53), (3.45, 1.87), (3.45, 2.21), (3.45, 0.51)
+============  =====  ===========================================================
+
+4 Timing and energy
+===================
+
+The table below gives one point of each logic cell at tt_025C_1v80, an input transition of 0.0531 ns and a load of 3.565 fF (index 3 of both axes of the kit's hd grid).
+The arc is A to Y for the inverters, A to Z for fu_th22_1 (rise under when B, fall under when !B) and A to X for maj3_1.
+The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which the characterisation run of `make char` wrote and which was committed at 680f3da.
+The kit figures are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, and those of maj3_1 are interpolated along its own load index, which has no 3.565 fF point.
+Delays are taken at 50% of the supply and transitions from 20% to 80%.
+Energies are Liberty internal energies, which in furow are the supply charge times VDD less the load's CV^2 on a rising output.
+The kit splits the load's energy between the edges in another way, so only the sum of rise and fall energy compares between the two libraries.
+
+.. include:: tables/timing.rst
+
+fu_inv_1 has the kit's device sizes, yet rises 11 ps slower than sky130_fd_sc_hd__inv_1 at this point.
+signoff's arcs check simulates the same extracted netlist again and agrees with the furow tables, so the table is true to the drawn cell and the difference lies in the layout and extraction.
+fu_th22_1 matches maj3_1 in rise delay and falls 149 ps sooner, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS.
+
+5 Characterisation
+==================
+
+The characteriser (char/characterise.tcl) simulates the netlist that `signoff extract` writes with the kit's combined models, one ngspice deck for each cell, corner and input pin, one thread per run.
+The corners are below.
+
+==============  =======  =======  ================
+Corner          Process  VDD (V)  Temperature (C)
+==============  =======  =======  ================
+tt_025C_1v80    tt       1.80     25
+ss_100C_1v60    ss       1.60     100
+==============  =======  =======  ================
+
+Inputs are straight ramps, and the tables use the kit's hd indices of seven input transitions (0.01 to 1.5 ns) and seven loads (0.5 to 181 fF).
+Transients use gear integration with reltol 1e-3, a maximum step of one twentieth of the window, chgtol 1e-16 and trtol 0.15.
+The last two options are needed because with ngspice's defaults the step grows across a fast output edge and puts the 20% to 80% transition several ps away from a 1 ps run.
+The test accuracy_1ps of tests/char.test holds the adaptive run at grid point (3, 3) of fu_th22_1 pin A within a fifth of the arcs allowance (5% or 2 ps, whichever is larger) of a fixed 1 ps run, for a rise and a fall of Z.
+
+Each arc of fu_th22_1 carries the side state in which its input edge switches Z in a `when` condition, so the A to Z arc has a rise table under when B and a fall table under when !B.
+Pin capacitance is the input charge over the swing, leakage is given for every input state and stored state, and internal energy is the supply charge times VDD, less the load's CV^2 on a rising output.
+
+6 Routed block
+==============
+
+The block block/source/every.v is a two-stage NCL join pipeline of dataless signals (DATA is 1 and NULL is 0).
+Four inputs pass a register stage of fu_th22_1 gates, are joined in pairs by fu_th22_1 gates that also form the first completion tree, and leave through a second register stage.
+Each stage's completion is inverted by fu_inv_1 into its acknowledge.
+The signals are 1-of-1 rather than dual-rail, because detecting a dual-rail code needs an OR (fu_th12_1), which is not drawn yet.
+The testbench block/source/every_tb.v applies DATA and NULL in all 24 arrival orders of the inputs and checks outputs and acknowledges.
+
+OpenROAD-flow-scripts places and routes the block on a platform that `make` writes from sky130hd under build/platform/source, with fu_tap as the tap cell, fu_fill as the filler, OR_SEED 7 and a core utilisation of 50%.
+Synthesis only copies the structural netlist, and the repair steps that would need a buffer cell are switched off, because the library has no buffer yet.
+The flow's tapcell command placed no tap on rows as short as these, so the platform's tap script places fu_tap at both ends of each row and at most 15 um apart.
+The instance counts of the routed block are below (build/block/source/cells.txt of the same run as the budgets in section 7).
+
+==========  =========
+Cell        Instances
+==========  =========
+fu_th22_1   10
+fu_inv_1    2
+fu_tap      15
+fu_fill     54
+==========  =========
+
+7 Budgets
+=========
+
+The stage times below were measured by `.ci/run` on a clean clone of commit 3284c8d, once on all eight cores of the build machine and once on two (taskset -c 0,1).
+Both runs ended in SIGNOFF PASS with no fault entry yet, and left 7.5 MB in build/.
+
+==================  ==================  ==================
+Stage               Wall (s), 8 cores   Wall (s), 2 cores
+==================  ==================  ==================
+views               1                   2
+implant check       0                   0
+extraction          3                   4
+characterisation    31                  70
+routed block        46                  47
+build (rest)        1                   0
+tests               74                  66
+signoff             12                  23
+total               168                 212
+==================  ==================  ==================
+
+Characterisation of four cells at two corners takes about 2.3 core-minutes, against the 22 core-minutes planned for twelve cells.
+The routed block is bound by the flow's serial steps and takes the same time on both.
+The tests are dominated by the 1 ps accuracy run and the block flow tests, which run one after the other.
