@@ -88,6 +88,9 @@ The test accuracy_1ps of tests/char.test holds the adaptive run at grid point (3
 Each arc of fu_th22_1 carries the side state in which its input edge switches Z in a `when` condition, so the A to Z arc has a rise table under when B and a fall table under when !B.
 Pin capacitance is the input charge over the swing, leakage is given for every input state and stored state, and internal energy is the supply charge times VDD, less the load's CV^2 on a rising output.
 
+The own bench char/benches/th22_sequences.sp drives fu_th22_1 through all twelve input edges of its six reachable states in one ngspice session per corner, the partial-NULL hold (11 to 10 and 11 to 01 with Z held high) included.
+signoff's spec check runs it on the extracted netlist at both corners and holds the row th22_sequence_errors (samples of Z more than 10% of the supply from the state table) to zero.
+
 6 Routed block
 ==============
 

@@ -1,0 +1,42 @@
+* fu_th22_1 through every input edge of every state, with the partial-NULL hold
+* ==============================================================================
+* th22_sequences.sp : TH22 input sequences over one session
+* ==============================================================================
+* Steps of 2 ns, inputs (A B): 00 10 00 01 00 10 11 10 11 01 11 01 00 01 11 10 00.
+* These cover the twelve input edges of the six reachable states, so every
+* set, reset and hold of Z is seen once. Z is sampled 0.1 ns before each step ends.
+
+Xdut A B 0 0 vdd vdd Z fu_th22_1
+Vdd  vdd 0 {vdd}
+Cz   Z   0 5f
+
+* ---- inputs -------------------------------------------------------------------
+Va   ua  0 PWL(0 0 2n 0 2.05n 1 4n 1 4.05n 0 10n 0 10.05n 1 18n 1 18.05n 0 20n 0 20.05n 1 22n 1 22.05n 0 28n 0 28.05n 1 32n 1 32.05n 0)
+Vb   ub  0 PWL(0 0 6n 0 6.05n 1 8n 1 8.05n 0 12n 0 12.05n 1 14n 1 14.05n 0 16n 0 16.05n 1 24n 1 24.05n 0 26n 0 26.05n 1 30n 1 30.05n 0)
+Ea   A   0 ua 0 {vdd}
+Eb   B   0 ub 0 {vdd}
+
+.control
+tran 5p 34n
+compose expected values 0 0 0 0 0 0 1 1 1 1 1 1 0 0 1 1 0
+let supply = v(vdd)[0]
+let errors = 0
+let worst = 0
+let step = 0
+repeat 17
+  let sample = step * 2n + 1.9n
+  meas tran level find v(z) at=$&sample
+  let miss = abs(level - expected[step] * supply) / supply
+  if miss > 0.1
+    let errors = errors + 1
+  end
+  if miss > worst
+    let worst = miss
+  end
+  let step = step + 1
+end
+echo "th22_sequence_errors = $&errors"
+let worst = worst * 100
+echo "th22_worst_level_pct = $&worst"
+.endc
+.end
