@@ -19,3 +19,43 @@ implants: $(CELLS:%=$(BUILD)/gds/%.gds)
 
 datasheet:
 	tclsh harness/datasheet.tcl doc/tables
+
+# ==============================================================================
+# report: default and full DRC counts, LVS class
+# ==============================================================================
+.PHONY: report
+
+REPORT_DIR   := $(BUILD)/report
+REPORT_JSON  ?=
+REPORT_JOBS  ?= 2
+REPORT_FAST  := $(CELLS:%=$(REPORT_DIR)/%.fast)
+REPORT_MAGIC  = magic -dnull -noconsole -rcfile $(MAGICRC) magic/drc_default.tcl
+
+# The old count is removed first, so a Magic run that stops early leaves none.
+$(REPORT_DIR)/%.fast: $(BUILD)/gds/%.gds magic/drc_default.tcl
+	@mkdir -p $(REPORT_DIR)
+	@rm -f $@
+	@CELL=$* GDS=$< OUT=$@ $(REPORT_MAGIC) </dev/null >$(REPORT_DIR)/$*.fast.log 2>&1 \
+	    || { cat $(REPORT_DIR)/$*.fast.log >&2; exit 1; }
+
+# signoff exits 1 on failing cells, which the report then lists. Any other
+# status, or a run that leaves no report.json, stops the report.
+report: $(REPORT_FAST)
+ifeq ($(REPORT_JSON),)
+	@rm -f $(REPORT_DIR)/signoff/report.json
+	@signoff run signoff/$(LIBRARY).toml --only drc,lvs --out $(REPORT_DIR)/signoff -j $(REPORT_JOBS) \
+	    >$(REPORT_DIR)/signoff.log 2>&1 || test $$? -eq 1 || { cat $(REPORT_DIR)/signoff.log >&2; exit 1; }
+	@tail -n 1 $(REPORT_DIR)/signoff.log
+endif
+	@tclsh harness/report.tcl -json $(or $(REPORT_JSON),$(REPORT_DIR)/signoff/report.json) \
+	    -fast $(REPORT_DIR) -gds $(BUILD)/gds -out $(REPORT_DIR)/lvs -library $(LIBRARY) $(CELLS) \
+	    | tee $(REPORT_DIR)/report.txt
+
+# ==============================================================================
+# the classifier's case reports
+# ==============================================================================
+.PHONY: lvs-cases
+
+# Rewrites the committed netgen reports in tests/cases/lvs from their patches.
+lvs-cases:
+	tclsh tests/cases/lvs/rebuild.tcl
