@@ -117,23 +117,30 @@ fu_fill     54
 7 Budgets
 =========
 
-The stage times below were measured by `.ci/run` on a clean clone of commit 3284c8d, once on all eight cores of the build machine and once on two (taskset -c 0,1).
-Both runs ended in SIGNOFF PASS with no fault entry yet, and left 7.5 MB in build/.
+The stage times below were measured by `.ci/run` on clean clones, each once on all eight cores of the build machine and once on two (taskset -c 0,1).
+Commit 3284c8d holds the four cells, the block and the characteriser with no fault entry yet.
+Commit f52fa4d adds the check harness (`make report` and the LVS classifier with their tests) and the eight fault entries of the six release 1 faults.
+All four runs ended in SIGNOFF PASS.
 
-==================  ==================  ==================
-Stage               Wall (s), 8 cores   Wall (s), 2 cores
-==================  ==================  ==================
-views               1                   2
-implant check       0                   0
-extraction          3                   4
-characterisation    31                  70
-routed block        46                  47
-build (rest)        1                   0
-tests               74                  66
-signoff             12                  23
-total               168                 212
-==================  ==================  ==================
+==================  ===========  ===========  ===========  ===========
+Stage               3284c8d, 8   3284c8d, 2   f52fa4d, 8   f52fa4d, 2
+==================  ===========  ===========  ===========  ===========
+views               1            2            2            1
+implant check       0            0            0            1
+extraction          3            4            4            5
+characterisation    31           70           36           85
+routed block        46           47           68           50
+build (rest)        1            0            1            0
+tests               74           66           227          222
+report                                        9            9
+signoff             12           23           53           85
+total               168          212          401          458
+build/ (MB)         7.5          7.5          24           24
+==================  ===========  ===========  ===========  ===========
 
-Characterisation of four cells at two corners takes about 2.3 core-minutes, against the 22 core-minutes planned for twelve cells.
-The routed block is bound by the flow's serial steps and takes the same time on both.
-The tests are dominated by the 1 ps accuracy run and the block flow tests, which run one after the other.
+Times are wall seconds, and the column heads give the commit and the number of cores.
+Characterisation of four cells at two corners takes about 2.8 core-minutes, against the 22 core-minutes planned for twelve cells.
+The routed block is bound by the flow's serial steps and takes about the same time on both.
+The tests are dominated by the 1 ps accuracy run, the block flow tests and the fault copies of tests/faults.test, which run two at a time.
+The eight fault entries take 36 s of signoff's time on eight cores and 62 s on two, the n-tap routed entry included.
+A whole run on two cores takes under 8 minutes, well inside the 60 minutes allowed.
