@@ -30,6 +30,7 @@ and the tests are run with
     make test
 
 which ends with a line "N passed, N failed".
+`make report` prints each cell's DRC error count under Magic's default style and under its full rules, grouped by rule, and its LVS result, with an LVS failure classed as an open, a short or a device mismatch.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
 Everything built lies below build/.
 
@@ -38,7 +39,7 @@ Everything built lies below build/.
 The project needs the command `signoff`, installed on the build machine, as its sign-off tool.
 `signoff run signoff/source.toml` judges the built library and its routed block, and only a last line of SIGNOFF PASS is signed off.
 Items that are not met yet, and the cells, faults and steps not built yet, are listed in signoff/pending with their reasons.
-`.ci/run` installs what it needs, builds, runs the tests and runs signoff on a clean clone.
+`.ci/run` installs what it needs, builds, runs the tests and the report, and runs signoff, with its planted faults, on a clean clone.
 
 ## 4 Tools
 
