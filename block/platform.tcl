@@ -4,22 +4,11 @@
 # Usage: tclsh block/platform.tcl -template TCL -kit DIR -out DIR
 #            -lef LEF -lib LIB -gds "GDS ..." [-fill CELL]
 
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 proc fail {message} {
     puts stderr "platform.tcl: $message"
     exit 1
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 proc banner {file kit rows} {
@@ -35,7 +24,7 @@ proc same_tree {one two} {
     }
     foreach part $left {
         set path [file join $one $part]
-        if {[file isfile $path] && [slurp $path] ne [slurp [file join $two $part]]} {
+        if {[file isfile $path] && [files::read $path] ne [files::read [file join $two $part]]} {
             return 0
         }
     }
@@ -82,7 +71,7 @@ foreach part [list make_tracks.tcl fastroute.tcl setRC.tcl $kit_name.lyt] {
         fail "the kit platform $kit has no $part"
     }
 }
-if {![regexp -line "^SITE $template::site\\s*$" [slurp $techlef]]} {
+if {![regexp -line "^SITE $template::site\\s*$" [files::read $techlef]]} {
     fail "[file tail $techlef] defines no site $template::site"
 }
 
@@ -90,7 +79,7 @@ if {![regexp -line "^SITE $template::site\\s*$" [slurp $techlef]]} {
 if {![file readable $option(-lef)]} {
     fail "no cell LEF at $option(-lef)"
 }
-set lef [slurp $option(-lef)]
+set lef [files::read $option(-lef)]
 foreach {role cell} [list tap $template::tap_cell filler $option(-fill)] {
     if {![regexp -line "^MACRO $cell\\s*$" $lef]} {
         fail "the $role cell $cell is not in $option(-lef)"
@@ -107,7 +96,7 @@ foreach {layer x y} [list li1 $template::li1_x $template::li1_y \
         $layer {*}$x {*}$y]
 }
 set upper 0
-foreach line [split [slurp [file join $kit make_tracks.tcl]] \n] {
+foreach line [split [files::read [file join $kit make_tracks.tcl]] \n] {
     if {[regexp {^make_tracks\s+(met[3-9])\s} $line -> layer]} {
         append tracks "$line\n"
         incr upper
@@ -254,11 +243,11 @@ file mkdir [file join $fresh lef]
 file copy $techlef [file join $fresh lef]
 file copy [file join $kit fastroute.tcl] [file join $kit setRC.tcl] $fresh
 file copy [file join $kit $kit_name.lyt] [file join $fresh $template::name.lyt]
-spill [file join $fresh config.mk]       "[banner config.mk $kit_name $template::name]\n$config"
-spill [file join $fresh make_tracks.tcl] "[banner make_tracks.tcl $kit_name $template::name]\n$tracks"
-spill [file join $fresh pdn.tcl]         "[banner pdn.tcl $kit_name $template::name]\n$pdn"
-spill [file join $fresh tapcell.tcl]     "[banner tapcell.tcl $kit_name $template::name]\n$tapcell"
-spill [file join $fresh no_buffer.tcl]   "[banner no_buffer.tcl $kit_name $template::name]\n$nobuffer"
+files::write [file join $fresh config.mk]       "[banner config.mk $kit_name $template::name]\n$config"
+files::write [file join $fresh make_tracks.tcl] "[banner make_tracks.tcl $kit_name $template::name]\n$tracks"
+files::write [file join $fresh pdn.tcl]         "[banner pdn.tcl $kit_name $template::name]\n$pdn"
+files::write [file join $fresh tapcell.tcl]     "[banner tapcell.tcl $kit_name $template::name]\n$tapcell"
+files::write [file join $fresh no_buffer.tcl]   "[banner no_buffer.tcl $kit_name $template::name]\n$nobuffer"
 
 # An unchanged platform keeps its old files and times, so make does not route
 # the block again.

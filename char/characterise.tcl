@@ -11,7 +11,7 @@ proc char::ports {netlist cell} {
     if {![file readable $netlist]} {
         error "netlist $netlist is missing (it is written by signoff extract)"
     }
-    set text [regsub -all {\n\+} [char::read_text $netlist] " "]
+    set text [regsub -all {\n\+} [files::read $netlist] " "]
     if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
         error "netlist $netlist holds no .subckt $cell"
     }
@@ -289,7 +289,7 @@ proc char::leakage_deck {model corner netlist ports} {
 
 # ---- running ngspice --------------------------------------------------------
 proc char::spiceinit {folder} {
-    char::write_text [file join $folder .spiceinit] [join {
+    files::write [file join $folder .spiceinit] [join {
         "set num_threads=1"
         "set ng_nomodcheck"
         "set ngbehavior=hsa"
@@ -301,7 +301,7 @@ proc char::spiceinit {folder} {
 proc char::simulate {folder deck} {
     set path [file join $folder deck.sp]
     set log [file join $folder deck.log]
-    char::write_text $path $deck
+    files::write $path $deck
     char::spiceinit $folder
     set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
     set ::env(OMP_NUM_THREADS) 1
@@ -312,7 +312,7 @@ proc char::simulate {folder deck} {
     if {![file exists $log]} {
         error "ngspice did not run: $message"
     }
-    set text [char::read_text $log]
+    set text [files::read $log]
     set failed [char::failed_measures $text]
     if {[llength $failed]} {
         error "ngspice could not take the measure [join [lrange $failed 0 2] {, }] (see $log)"

@@ -2,6 +2,8 @@
 # common.tcl : settings and helpers shared by the char scripts
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 source [file join [file dirname [info script]] model.tcl]
 
 namespace eval char {
@@ -79,22 +81,6 @@ proc char::expand {path} {
     return [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] $path]
 }
 
-proc char::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Writes through a temporary file, so a reader never sees half a file.
-proc char::write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path.tmp w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.tmp $path
-}
-
 # ---- corners ----------------------------------------------------------------
 # tt_025C_1v80 names the process, the temperature (n for minus) and the supply.
 proc char::corner {name} {
@@ -114,7 +100,7 @@ proc char::kit_text {} {
         if {![file readable $path]} {
             error "the kit's Liberty $path is missing"
         }
-        set kit_text [char::read_text $path]
+        set kit_text [files::read $path]
     }
     return $kit_text
 }
@@ -202,7 +188,7 @@ proc char::result_path {folder cell corner pin} {
 }
 
 proc char::write_result {path generator result} {
-    char::write_text $path "# written by $generator\n$result\n"
+    files::write $path "# written by $generator\n$result\n"
 }
 
 proc char::read_result {path} {
@@ -210,7 +196,7 @@ proc char::read_result {path} {
         error "result $path is missing"
     }
     set lines {}
-    foreach line [split [char::read_text $path] \n] {
+    foreach line [split [files::read $path] \n] {
         if {[string index [string trim $line] 0] ne "#"} {
             lappend lines $line
         }

@@ -35,7 +35,7 @@ proc char::area {layouts cell magscale} {
     if {![file readable $path]} {
         error "layout $path is missing, so the area of $cell is unknown"
     }
-    if {![regexp {FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} [char::read_text $path] -> x1 y1 x2 y2]} {
+    if {![regexp {FIXED_BBOX\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} [files::read $path] -> x1 y1 x2 y2]} {
         error "layout $path has no FIXED_BBOX property"
     }
     set area [expr {($x2 - $x1) * ($y2 - $y1) * $magscale * $magscale}]
@@ -315,7 +315,7 @@ proc char::liberty {arguments} {
         lappend lines {*}[char::cell_lines $model $corner_info $results $area $grid]
     }
     lappend lines "\}"
-    char::write_text $out [join $lines \n]\n
+    files::write $out [join $lines \n]\n
 }
 
 if {[info script] eq $::argv0} {

@@ -208,7 +208,7 @@ proc char::verilog {arguments} {
         lappend lines {*}[char::module_lines $model $library]
     }
     lappend lines "" "`default_nettype wire" "`endif"
-    char::write_text $out [join $lines \n]\n
+    files::write $out [join $lines \n]\n
 }
 
 if {[info script] eq $::argv0} {

@@ -3,6 +3,8 @@
 # ==============================================================================
 # Usage: tclsh harness/classify.tcl REPORT.out
 
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 namespace eval lvsreport {
     # Lines outside the tables that carry nothing the class depends on.
     variable passing_lines {
@@ -465,9 +467,7 @@ proc lvsreport::classify {report} {
     if {![file readable $report]} {
         fail "cannot read the report $report"
     }
-    set channel [open $report r]
-    set text [read $channel]
-    close $channel
+    set text [files::read $report]
 
     set parsed [parse $text]
     set top   [dict get $parsed top]

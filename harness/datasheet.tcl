@@ -40,7 +40,7 @@ proc datasheet::kit_liberty {} {
 
 # Devices of one .subckt in a CDL file: list of {model w l}.
 proc datasheet::devices {path cell} {
-    set text [liberty::read_file $path]
+    set text [files::read $path]
     regsub -all {\n\+} $text " " text
     set inside 0
     set found {}
@@ -90,7 +90,7 @@ proc datasheet::sizes {devices} {
 
 # Width and height of a macro in a LEF file, in um.
 proc datasheet::size {path cell} {
-    set text [liberty::read_file $path]
+    set text [files::read $path]
     set start [string first "MACRO $cell\n" $text]
     set end [string first "END $cell\n" $text $start]
     if {$start < 0 || $end < 0} {
@@ -108,7 +108,7 @@ proc datasheet::point {path cell arc} {
     variable slew
     variable load
     lassign $arc input output rise_when fall_when
-    set text [liberty::read_file $path]
+    set text [files::read $path]
     set templates [dict create]
     foreach name {delay_7x7 energy_7x7} {
         if {![catch {liberty::template $text $name} found]} {

@@ -3,18 +3,9 @@
 # ==============================================================================
 # A group is a dict: type, name, attributes (key -> value), groups (list).
 
-namespace eval liberty {}
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
 
-# ---- reading ----------------------------------------------------------------
-proc liberty::read_file {path} {
-    if {![file readable $path]} {
-        error "liberty: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+namespace eval liberty {}
 
 # Text of one cell group, found without parsing the whole library.
 proc liberty::cell_text {text cell} {
@@ -40,7 +31,7 @@ proc liberty::cell_text {text cell} {
 }
 
 proc liberty::cell {path cell} {
-    set groups [parse [cell_text [read_file $path] $cell]]
+    set groups [parse [cell_text [files::read $path] $cell]]
     if {[llength $groups] != 1} {
         error "liberty: cell $cell did not parse as one group"
     }
@@ -146,7 +137,7 @@ proc liberty::arguments {tokens atName} {
 
 # The one library group of a whole file.
 proc liberty::library {path} {
-    set groups [parse [read_file $path]]
+    set groups [parse [files::read $path]]
     if {[llength $groups] != 1 || [dict get [lindex $groups 0] type] ne "library"} {
         error "liberty: $path does not hold exactly one library group"
     }

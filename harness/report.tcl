@@ -5,6 +5,8 @@
 #            -fast build/report -gds build/gds -out build/report/lvs \
 #            [-library source] [-lvs harness/lvs.tcl] [-classify harness/classify.tcl] CELL ...
 
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 package require json
 
 namespace eval report {
@@ -16,14 +18,6 @@ namespace eval report {
 proc report::problem {message} {
     variable problems
     lappend problems $message
-}
-
-proc report::read_text {path} {
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # Rule name at the end of a rule text, as in "... < 0.05um (licon.8)".
@@ -41,7 +35,7 @@ proc report::load_checks {path} {
     if {![file exists $path]} {
         error "there is no signoff report $path"
     }
-    if {[catch {json::json2dict [read_text $path]} json]} {
+    if {[catch {json::json2dict [files::read $path]} json]} {
         error "$path is not readable JSON ([lindex [split $json \n] 0])"
     }
     if {[catch {dict get $json checks} checks]} {
@@ -174,7 +168,7 @@ proc report::default_rules {folder cell} {
     set count ""
     set sum 0
     set rules [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [files::read $path] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
             continue
         }

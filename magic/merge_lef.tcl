@@ -3,16 +3,11 @@
 # ==============================================================================
 # Usage: tclsh magic/merge_lef.tcl OUTPUT CELL.lef ...
 
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 proc fail {message} {
     puts stderr "merge_lef: $message"
     exit 1
-}
-
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # ---- one macro from a cell's LEF --------------------------------------------
@@ -21,7 +16,7 @@ proc macro_of {path} {
         error "no LEF $path"
     }
     set cell [file rootname [file tail $path]]
-    set lines [split [string map {\r ""} [read_text $path]] \n]
+    set lines [split [string map {\r ""} [files::read $path]] \n]
 
     set macros [lsearch -all -regexp $lines {^\s*MACRO\s}]
     if {[llength $macros] != 1} {

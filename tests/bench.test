@@ -13,10 +13,10 @@ set models  [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.sp
 proc run_bench {name edits} {
     global deck netlist models
     set folder [check::scratch bench_$name]
-    set text [string map $edits [check::read_file $deck]]
+    set text [string map $edits [files::read $deck]]
     set head ".lib $models tt\n.include $netlist\n.param vdd=1.8\n.temp 25\n.option num_threads=1\n"
     regsub {\n} $text "\n$head" text
-    check::write_file [file join $folder deck.sp] $text
+    files::write [file join $folder deck.sp] $text
     lassign [check::run ngspice -b [file join $folder deck.sp]] code output
     if {$code != 0} {
         check::fail "ngspice stopped: [string range $output end-400 end]"

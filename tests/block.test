@@ -15,11 +15,11 @@ proc simulate {args} {
 
 # A copy of a source file with one edit, which must change the text.
 proc patched {source name from to note} {
-    set text [check::read_file $source]
+    set text [files::read $source]
     set edited [string map [list $from $to] $text]
     check::expect {$edited ne $text} "the edit for $name no longer applies"
     set path [file join $::scratch $name]
-    check::write_file $path "// deliberate test bug: $note\n$edited"
+    files::write $path "// deliberate test bug: $note\n$edited"
     return $path
 }
 

@@ -32,7 +32,7 @@ check::case platform_written {
                   fastroute.tcl setRC.tcl source.lyt lef/sky130_fd_sc_hd.tlef} {
         check::expect {[file exists [file join $good $part]]} "$part is missing"
     }
-    set config [check::read_file [file join $good config.mk]]
+    set config [files::read [file join $good config.mk]]
     expect_line $config {^export TAP_CELL_NAME\s+= fu_tap$} config.mk
     expect_line $config {^export FILL_CELLS\s+= fu_fill$} config.mk
     expect_line $config {^export PLACE_SITE\s+= unithd$} config.mk
@@ -42,14 +42,14 @@ check::case platform_written {
 }
 
 check::case platform_tracks_follow_template {
-    set tracks [check::read_file [file join $good make_tracks.tcl]]
+    set tracks [files::read [file join $good make_tracks.tcl]]
     expect_line $tracks {^make_tracks li1\s+-x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34$} tracks
     expect_line $tracks {^make_tracks met1\s+-x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34$} tracks
     expect_line $tracks {^make_tracks met2\s+-x_offset 0.23 -x_pitch 0.46 -y_offset 0.23 -y_pitch 0.46$} tracks
     foreach layer {met3 met4 met5} {
         expect_line $tracks "^make_tracks $layer " tracks
     }
-    set pdn [check::read_file [file join $good pdn.tcl]]
+    set pdn [files::read [file join $good pdn.tcl]]
     expect_line $pdn {-layer met1 -width 0.48 -followpins$} pdn.tcl
 }
 
@@ -101,7 +101,7 @@ check::case platform_unchanged_is_left_alone {
     lassign [platform $out -lib other.lib] code output
     check::expect {$code == 0} "refused: $output"
     check::expect {[file mtime $config] != 1000000000} "a changed platform was not written"
-    expect_line [check::read_file $config] {^export LIB_FILES\s+= other.lib$} config.mk
+    expect_line [files::read $config] {^export LIB_FILES\s+= other.lib$} config.mk
 }
 
 # ==============================================================================
@@ -112,7 +112,7 @@ check::case platform_unchanged_is_left_alone {
 # (14.26 um apart), and 34 sites is just past 15 um.
 set sites {1 2 20 32 33 34 65 66 67 200}
 set placer [file join $scratch rows.tcl]
-check::write_file $placer {
+files::write $placer {
 read_lef $::env(TECH_LEF)
 read_lef $::env(CELL_LEF)
 set channel [open $::env(SCRATCH)/tapped.v w]

@@ -179,7 +179,7 @@ check::case specify_greatest_both_orders {
 
 check::case liberty_garbled {
     set folder [check::scratch char_garbled]
-    check::write_file [file join $folder cut.lib] "library (\"cut\") \{\n    cell (\"x\") \{\n"
+    files::write [file join $folder cut.lib] "library (\"cut\") \{\n    cell (\"x\") \{\n"
     expect_error {liberty::library [file join $folder cut.lib]} {cut off|exactly one}
 }
 
@@ -198,7 +198,7 @@ proc failed_run {name netlist pattern} {
     check::expect {![file exists [file join $out result]]} "a result was written"
 
     set liberty [file join $folder lib furow_source__tt_025C_1v80.lib]
-    check::write_file $liberty "stale\n"
+    files::write $liberty "stale\n"
     lassign [check::run tclsh [file join $check::root char liberty.tcl] -corner tt_025C_1v80 \
         -cells fu_th22_1 -results $folder -out $liberty] code output
     check::expect {$code != 0} "the Liberty writer passed"
@@ -221,7 +221,7 @@ check::case unparsed_measure {
 check::case verilog_missing_liberty {
     set folder [check::scratch char_verilog]
     set out [file join $folder furow_source.v]
-    check::write_file $out "stale\n"
+    files::write $out "stale\n"
     lassign [check::run tclsh [file join $check::root char verilog.tcl] -cells fu_th22_1 \
         -liberty [file join $folder absent.lib] -out $out] code output
     check::expect {$code != 0} "the Verilog generator passed"
@@ -281,7 +281,7 @@ check::case table_limits {
 check::case specify_entry {
     need $typical
     need [file join $built furow_source.v]
-    set text [check::read_file [file join $built furow_source.v]]
+    set text [files::read [file join $built furow_source.v]]
     set library [liberty::library $typical]
     lassign $char::specify_point i j
     foreach {cell related output} {fu_inv_1 A Y fu_th22_1 A Z fu_th22_1 B Z} {
@@ -343,7 +343,7 @@ check::case energy_second_simulation {
         "meas tran qfall integ i(vpwr2) from=6n to=12n" \
         "meas tran qfallwell integ i(vpb2) from=6n to=12n" \
         "quit" ".endc" ".end"] \n]
-    check::write_file [file join $folder deck.sp] $deck\n
+    files::write [file join $folder deck.sp] $deck\n
     char::spiceinit $folder
     set ::env(SPICE_USERINIT_DIR) $folder
     lassign [check::run sh -c "cd $folder && ngspice -b deck.sp"] code output

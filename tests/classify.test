@@ -38,8 +38,8 @@ proc expect_refused {report pattern} {
 # A copy of a case report in the scratch folder, with its text edited.
 proc edited_case {name from edits {console ""}} {
     set report [file join $::scratch reports $name.out]
-    set text [check::read_file [file join $::cases $from.out]]
-    check::write_file $report [string map $edits $text]
+    set text [files::read [file join $::cases $from.out]]
+    files::write $report [string map $edits $text]
     if {$console ne ""} {
         file copy -force [file join $::cases $console.stdout] [file join $::scratch reports $name.stdout]
     }
@@ -120,7 +120,7 @@ check::case evidence_missing_pin_on_empty_cell {
 # show the open.
 check::case hierarchy_top_cell_counts {
     set report [file join $cases pair_open.out]
-    set summaries [regexp -all -line {^Subcircuit summary:$} [check::read_file $report]]
+    set summaries [regexp -all -line {^Subcircuit summary:$} [files::read $report]]
     check::expect {$summaries == 3} "$summaries summaries, expected fu_th22_1, fu_inv_1 and fu_pair"
     set output [expect_class $report open {9 2 8 2}]
     check::expect {[string match "fu_pair: *" $output]} "not the top cell: $output"
@@ -146,7 +146,7 @@ check::case refuses_garbled {
 
 check::case refuses_empty {
     set report [file join $scratch reports empty.out]
-    check::write_file $report ""
+    files::write $report ""
     expect_refused $report {empty}
 }
 
@@ -166,10 +166,10 @@ check::case refuses_missing_net_count {
 }
 
 check::case refuses_summary_without_counts {
-    set text [check::read_file [file join $cases th22_match.out]]
+    set text [files::read [file join $cases th22_match.out]]
     regsub -all -line {^Number of (nets|devices):.*\n} $text "" text
     set report [file join $scratch reports no_counts.out]
-    check::write_file $report $text
+    files::write $report $text
     expect_refused $report {no layout (nets|devices) count}
 }
 
@@ -261,7 +261,7 @@ check::case lvs_short_fails {
 
 check::case lvs_missing_gds {
     set out [file join $scratch missing lvs]
-    check::write_file [file join $out fu_inv_1.out] "stale report\n"
+    files::write [file join $out fu_inv_1.out] "stale report\n"
     lassign [run_lvs -cell fu_inv_1 -gds [file join $scratch missing none.gds] -out $out] code output
     check::expect {$code == 2} "exit $code: $output"
     check::expect {[string match "*no GDS*none.gds*" $output]} "got: $output"
@@ -287,9 +287,9 @@ check::case lvs_missing_cdl {
 check::case lvs_unreadable_cdl {
     set gds [write_gds badcdl fu_inv_1]
     set cdl [file join $scratch badcdl fu_inv_1.cdl]
-    set text [check::read_file [file join $root cells cdl fu_inv_1.cdl]]
+    set text [files::read [file join $root cells cdl fu_inv_1.cdl]]
     regsub -all -line {^\*.*\n} $text "" text
-    check::write_file $cdl $text
+    files::write $cdl $text
     lassign [run_lvs -cell fu_inv_1 -gds $gds -out [file join $scratch badcdl lvs] -cdl $cdl] code output
     check::expect {$code == 2} "exit $code: $output"
     check::expect {[string match "*netgen wrote no report*" $output]} "got: $output"

@@ -91,7 +91,7 @@ proc gds::write {casefile gdsfile} {
 
     set open 0
     set number 0
-    foreach line [split [check::read_file $casefile] \n] {
+    foreach line [split [files::read $casefile] \n] {
         incr number
         regsub {#.*$} $line "" line
         set line [string trim $line]
@@ -235,7 +235,7 @@ proc magic_gds {case} {
     set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
     set script [file join $folder write.tcl]
-    check::write_file $script [join [list \
+    files::write $script [join [list \
         "load [file join $cases $case]" \
         "gds write [file join $folder $case.gds]" \
         "quit -noprompt"] \n]\n
@@ -299,7 +299,7 @@ check::case missing_gds {
 
 check::case garbled_gds {
     set path [file join $scratch garbled fu_inv_1.gds]
-    check::write_file $path "fu_inv_1 layout\nnot a stream file\n"
+    files::write $path "fu_inv_1 layout\nnot a stream file\n"
     lassign [implants $path] code output
     expect_verdict $code $output FAIL
     expect_line $output {^fu_inv_1\s+ERROR\s+.*GDS header}
@@ -322,7 +322,7 @@ check::case truncated_gds {
 
 check::case empty_file {
     set path [file join $scratch empty_file fu_inv_1.gds]
-    check::write_file $path ""
+    files::write $path ""
     lassign [implants $path] code output
     expect_verdict $code $output FAIL
     expect_line $output {^fu_inv_1\s+ERROR\s+}

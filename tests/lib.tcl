@@ -2,6 +2,8 @@
 # lib.tcl : shared procedures for the project's test files
 # ==============================================================================
 
+source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+
 namespace eval check {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable scratch ""
@@ -57,16 +59,3 @@ proc check::scratch {name} {
     return $folder
 }
 
-proc check::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc check::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}

@@ -177,7 +177,7 @@ check::case missing_lvs_item {
 check::case cell_missing_from_report {
     set folder [fast_folder absent fu_th23_1 fast/fu_inv_1.fast]
     set path [file join $folder fu_th23_1.fast]
-    check::write_file $path [string map {fu_inv_1 fu_th23_1} [check::read_file $path]]
+    files::write $path [string map {fu_inv_1 fu_th23_1} [files::read $path]]
     lassign [report absent clean.json -fast $folder -cells [concat $cells fu_th23_1]] code output
     expect_refusal $code $output "fu_th23_1 has no drc item"
 }
@@ -267,24 +267,24 @@ check::case default_style_clean_cell {
     set out [file join $scratch magic clean.fast]
     lassign [default_count fu_inv_1 $gds $out] code output
     check::expect {$code == 0} "exit $code: $output"
-    check::expect {[regexp -line {^fu_inv_1 FAST 0$} [check::read_file $out]]} "not 0: [check::read_file $out]"
+    check::expect {[regexp -line {^fu_inv_1 FAST 0$} [files::read $out]]} "not 0: [files::read $out]"
 }
 
 # The poly pad below the fu_inv_1 contact sits at the 0.05 um of licon.8, and
 # is cut 0.01 um short here, on a copy. The tile also crosses the gate stripe
 # (x 0.525 to 0.675), which keeps its full height so the gate stays joined.
 check::case default_style_short_contact {
-    set layout [check::read_file [file join $root cells source fu_inv_1.mag]]
+    set layout [files::read [file join $root cells source fu_inv_1.mag]]
     check::expect {[regexp -line {^rect 60 205 135 215$} $layout]} "fu_inv_1 has no poly pad at y 1.025 to 1.075 to cut"
     set folder [file join $scratch magic patched cells]
     set patched [regsub -line {^rect 60 205 135 215$} $layout "rect 60 207 105 215\nrect 105 205 135 215"]
-    check::write_file [file join $folder fu_inv_1.mag] $patched
+    files::write [file join $folder fu_inv_1.mag] $patched
 
     set gds [build_gds $folder [file join $scratch magic patched] fu_inv_1]
     set out [file join $scratch magic patched.fast]
     lassign [default_count fu_inv_1 $gds $out] code output
     check::expect {$code == 0} "exit $code: $output"
-    set text [check::read_file $out]
+    set text [files::read $out]
     check::expect {[regexp -line {^fu_inv_1 FAST ([0-9]+)$} $text -> count] && $count > 0} "no positive count: $text"
     check::expect {[regexp -line {^fu_inv_1 WHY [1-9][0-9]* .*\(licon\.8\)$} $text]} "licon.8 not named: $text"
 }
@@ -301,7 +301,7 @@ check::case default_style_missing_gds {
 check::case default_style_wrong_cell {
     set gds [build_gds [file join $root cells source] [file join $scratch magic clean] fu_inv_1]
     set out [file join $scratch magic wrong.fast]
-    check::write_file $out "fu_th23_1 FAST 0\n"
+    files::write $out "fu_th23_1 FAST 0\n"
     lassign [default_count fu_th23_1 $gds $out] code output
     check::expect {$code != 0} "a cell not in the GDS exited 0: $output"
     check::expect {[string first "holds no cell fu_th23_1" $output] >= 0} "no reason given: $output"
@@ -314,14 +314,14 @@ check::case default_style_wrong_cell {
 # The A pad of fu_inv_1 (li1 over the poly contact) is erased on a copy, and the
 # report must show the class that the classifier gives for the same netgen report.
 check::case lvs_class_from_classifier {
-    set layout [check::read_file [file join $root cells source fu_inv_1.mag]]
+    set layout [files::read [file join $root cells source fu_inv_1.mag]]
     set pad {{rect 29 249 155 255} {rect 29 215 76 249} {rect 110 215 155 249}}
     foreach line $pad {
         check::expect {[regexp -line "^$line\$" $layout]} "fu_inv_1 has no A pad piece '$line'"
         regsub -line "^$line\n" $layout "" layout
     }
     set folder [file join $scratch erased cells]
-    check::write_file [file join $folder fu_inv_1.mag] $layout
+    files::write [file join $folder fu_inv_1.mag] $layout
     set gds [build_gds $folder [file join $scratch erased] fu_inv_1]
 
     set out [file join $scratch erased lvs]

@@ -18,9 +18,9 @@ cd $root
 # with its text edited, written alone into a folder of its own.
 
 proc layout_case {name edits} {
-    set text [check::read_file [file join $::cases views_site.mag]]
+    set text [files::read [file join $::cases views_site.mag]]
     set folder [file join $::scratch $name]
-    check::write_file [file join $folder layouts $name.mag] [string map $edits $text]
+    files::write [file join $folder layouts $name.mag] [string map $edits $text]
     return $folder
 }
 
@@ -36,8 +36,8 @@ proc expect_written {name edits} {
     check::expect {$code == 0} "refused: [lindex [split $output \n] end]"
     set lef [file join $folder build lef $name.lef]
     check::expect {[file size [file join $folder build gds $name.gds]] > 0} "no GDS"
-    check::expect {[regexp "MACRO $name\\s" [check::read_file $lef]]} "no MACRO $name in the LEF"
-    return [check::read_file $lef]
+    check::expect {[regexp "MACRO $name\\s" [files::read $lef]]} "no MACRO $name in the LEF"
+    return [files::read $lef]
 }
 
 proc expect_refused {name edits pattern} {
@@ -104,7 +104,7 @@ check::case no_site {
 
 check::case garbled_layout {
     set folder [file join $scratch garbled]
-    check::write_file [file join $folder layouts garbled.mag] "this is no layout\n"
+    files::write [file join $folder layouts garbled.mag] "this is no layout\n"
     lassign [write_views $folder garbled] code output
     check::expect {$code != 0} "accepted"
     check::expect {[regexp {garbled has no FIXED_BBOX} $output]} "no message about the outline: $output"
@@ -122,7 +122,7 @@ check::case missing_layout {
 check::case stale_views_removed {
     set folder [layout_case stale [list $bbox "string FIXED_BBOX 0 0 92 545"]]
     foreach view {gds/stale.gds lef/stale.lef} {
-        check::write_file [file join $folder build $view] "an older view\n"
+        files::write [file join $folder build $view] "an older view\n"
     }
     lassign [write_views $folder stale] code output
     check::expect {$code != 0} "accepted"
@@ -157,7 +157,7 @@ proc merge {output args} {
 
 proc lef_case {name text} {
     set path [file join $::scratch merge inputs $name.lef]
-    check::write_file $path $text
+    files::write $path $text
     return $path
 }
 
@@ -171,14 +171,14 @@ proc expect_merge_refused {name pattern args} {
 
 set alpha [file join $cases alpha.lef]
 set beta  [file join $cases beta.lef]
-set alpha_text [check::read_file $alpha]
+set alpha_text [files::read $alpha]
 
 # ---- merged -----------------------------------------------------------------
 check::case merged_in_order {
     set output [file join $scratch merge furow_case.lef]
     lassign [merge $output $alpha $beta] code message
     check::expect {$code == 0} "refused: $message"
-    set text [check::read_file $output]
+    set text [files::read $output]
     check::expect {[string match "# furow_case.lef : written by magic/merge_lef.tcl*" $text]} "no banner"
     check::expect {[string first "MACRO alpha" $text] < [string first "MACRO beta" $text]} "alpha is not first"
     check::expect {[regexp -all {VERSION} $text] == 1} "VERSION is not written once"
@@ -190,7 +190,7 @@ check::case order_follows_arguments {
     set output [file join $scratch merge reversed.lef]
     lassign [merge $output $beta $alpha] code message
     check::expect {$code == 0} "refused: $message"
-    set text [check::read_file $output]
+    set text [files::read $output]
     check::expect {[string first "MACRO beta" $text] < [string first "MACRO alpha" $text]} "beta is not first"
 }
 
@@ -200,7 +200,7 @@ check::case merged_twice_equal {
     merge $first $alpha $beta
     after 1100
     merge $second $alpha $beta
-    check::expect {[check::read_file $first] eq [check::read_file $second]} "two merges differ"
+    check::expect {[files::read $first] eq [files::read $second]} "two merges differ"
 }
 
 # ---- refused ----------------------------------------------------------------
@@ -220,7 +220,7 @@ check::case other_macro_name {
 }
 
 check::case two_macros_in_one_file {
-    set both [lef_case alpha "$alpha_text[check::read_file $beta]"]
+    set both [lef_case alpha "$alpha_text[files::read $beta]"]
     expect_merge_refused two_macros {2 macros} $both
 }
 
@@ -254,7 +254,7 @@ check::case make_builds_cell {
     lassign [make_views $build fu_fill] code output
     check::expect {$code == 0} "make failed: $output"
     check::expect {[file exists [file join $build gds fu_fill.gds]]} "no GDS"
-    set library [check::read_file [file join $build lib source furow_source.lef]]
+    set library [files::read [file join $build lib source furow_source.lef]]
     check::expect {[regexp {MACRO fu_fill\s} $library]} "no fu_fill in the library LEF"
 }
 

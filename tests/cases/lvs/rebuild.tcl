@@ -3,6 +3,8 @@
 # ==============================================================================
 # Usage: tclsh tests/cases/lvs/rebuild.tcl
 
+source [file join [file dirname [file normalize [info script]]] .. .. .. tcl files.tcl]
+
 set root  [file normalize [file join [file dirname [info script]] .. .. ..]]
 set cases [file join tests cases lvs]
 set build [file join build lvs cases]
@@ -38,19 +40,6 @@ set table {
 # Cells whose schematic instantiates others; their CDL is the others' first.
 set subcells {fu_pair {fu_inv_1 fu_th22_1}}
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ==============================================================================
 # One case
 # ==============================================================================
@@ -70,7 +59,7 @@ proc copy_sources {folder} {
 proc apply_patch {folder name} {
     global cases
     set patch [file join $cases $name.patch]
-    if {![regexp -line {^--- (\S+)} [read_text $patch] -> target]} {
+    if {![regexp -line {^--- (\S+)} [files::read $patch] -> target]} {
         error "$patch names no file"
     }
     switch -glob -- $target {
@@ -85,7 +74,7 @@ proc apply_patch {folder name} {
 proc write_gds {folder cell} {
     global magicrc
     set script [file join $folder gds.tcl]
-    write_text $script "load $cell\ngds write ../$cell.gds\nquit -noprompt\n"
+    files::write $script "load $cell\ngds write ../$cell.gds\nquit -noprompt\n"
     set here [pwd]
     cd [file join $folder layouts]
     set status [catch {exec magic -dnull -noconsole -rcfile $magicrc ../gds.tcl < /dev/null 2>@1} output]
@@ -100,9 +89,9 @@ proc write_cdl {folder cell} {
     set parts [expr {[dict exists $subcells $cell] ? [dict get $subcells $cell] : {}}]
     set text ""
     foreach part [concat $parts [list $cell]] {
-        append text [read_text [file join $folder cdl $part.cdl]]
+        append text [files::read [file join $folder cdl $part.cdl]]
     }
-    write_text [file join $folder $cell.cdl] $text
+    files::write [file join $folder $cell.cdl] $text
 }
 
 proc run_case {name cell patches} {
@@ -142,16 +131,16 @@ foreach {name cell patches} $table {
 # truncated: the open report cut inside its first NET fragment.
 # garbled: the clean TH22 report with every line wrapped at 72 columns, as a
 # mail or terminal copy leaves it.
-set lines [split [read_text [file join $cases th22_open_a.out]] \n]
-write_text [file join $cases truncated.out] [join [lrange $lines 0 17] \n]\n
+set lines [split [files::read [file join $cases th22_open_a.out]] \n]
+files::write [file join $cases truncated.out] [join [lrange $lines 0 17] \n]\n
 
 set wrapped {}
-foreach line [split [read_text [file join $cases th22_match.out]] \n] {
+foreach line [split [files::read [file join $cases th22_match.out]] \n] {
     while {[string length $line] > 72} {
         lappend wrapped [string range $line 0 71]
         set line [string range $line 72 end]
     }
     lappend wrapped $line
 }
-write_text [file join $cases garbled.out] [join $wrapped \n]
+files::write [file join $cases garbled.out] [join $wrapped \n]
 puts "truncated, garbled: written"
