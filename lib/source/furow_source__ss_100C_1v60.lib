@@ -106,61 +106,61 @@ library ("furow_source__ss_100C_1v60") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_7x7") {
-                    values ("0.036101, 0.045240, 0.068792, 0.130055, 0.292696, 0.726626, 1.883933", \
-                            "0.041446, 0.050641, 0.074427, 0.136193, 0.298661, 0.733070, 1.890383", \
-                            "0.055601, 0.064641, 0.088318, 0.150354, 0.313722, 0.747197, 1.902345", \
-                            "0.087691, 0.098630, 0.122260, 0.184164, 0.347901, 0.781366, 1.940753", \
-                            "0.141352, 0.159738, 0.196573, 0.263634, 0.426976, 0.860956, 2.018379", \
-                            "0.228303, 0.259501, 0.321958, 0.430812, 0.611462, 1.046289, 2.203961", \
-                            "0.369802, 0.421734, 0.526127, 0.710626, 1.002165, 1.472988, 2.631062");
+                    values ("0.036085, 0.045241, 0.068782, 0.130169, 0.292928, 0.725748, 1.883393", \
+                            "0.041454, 0.050636, 0.074461, 0.136253, 0.298710, 0.733095, 1.887943", \
+                            "0.055604, 0.064651, 0.088346, 0.150251, 0.313345, 0.747514, 1.902790", \
+                            "0.087695, 0.098640, 0.122208, 0.184084, 0.347901, 0.782347, 1.940676", \
+                            "0.141390, 0.159647, 0.196459, 0.263591, 0.427145, 0.861443, 2.018791", \
+                            "0.228248, 0.259596, 0.321719, 0.430877, 0.611497, 1.045403, 2.205168", \
+                            "0.369990, 0.421376, 0.526128, 0.710674, 1.002022, 1.472700, 2.631501");
                 }
                 rise_transition ("delay_7x7") {
-                    values ("0.030454, 0.042450, 0.074480, 0.159995, 0.388451, 0.998520, 2.626774", \
-                            "0.030459, 0.042415, 0.074483, 0.160046, 0.388337, 0.998606, 2.626582", \
-                            "0.030861, 0.042449, 0.074491, 0.159967, 0.388483, 0.998228, 2.625939", \
-                            "0.042534, 0.050728, 0.077157, 0.160046, 0.388567, 0.997907, 2.627419", \
-                            "0.072376, 0.083273, 0.105578, 0.170049, 0.388506, 0.998063, 2.625813", \
-                            "0.126113, 0.143325, 0.177859, 0.240515, 0.411798, 0.998515, 2.627120", \
-                            "0.217149, 0.247314, 0.305990, 0.405183, 0.571189, 1.041484, 2.627684");
+                    values ("0.030455, 0.042460, 0.074482, 0.159949, 0.388581, 0.997923, 2.626616", \
+                            "0.030443, 0.042452, 0.074498, 0.160102, 0.388318, 0.998561, 2.625870", \
+                            "0.030804, 0.042450, 0.074487, 0.159999, 0.388351, 0.998406, 2.626063", \
+                            "0.042548, 0.050719, 0.076981, 0.160045, 0.388565, 0.998554, 2.627450", \
+                            "0.072527, 0.083428, 0.105581, 0.169881, 0.388493, 0.998345, 2.626616", \
+                            "0.126156, 0.142916, 0.177458, 0.240709, 0.411740, 0.998091, 2.627393", \
+                            "0.216768, 0.247712, 0.305988, 0.405264, 0.572207, 1.041627, 2.627885");
                 }
                 cell_fall ("delay_7x7") {
-                    values ("0.020393, 0.024703, 0.035847, 0.065114, 0.142978, 0.350533, 0.904760", \
-                            "0.025516, 0.029895, 0.041202, 0.070601, 0.148488, 0.356154, 0.910370", \
-                            "0.036851, 0.042180, 0.053734, 0.083277, 0.161246, 0.368976, 0.923337", \
-                            "0.053631, 0.062275, 0.080060, 0.112816, 0.190855, 0.398546, 0.952803", \
-                            "0.076031, 0.090287, 0.119197, 0.171268, 0.259624, 0.467130, 1.020719", \
-                            "0.100466, 0.124085, 0.171843, 0.257127, 0.396900, 0.626100, 1.179595", \
-                            "0.111418, 0.150744, 0.230499, 0.371641, 0.599107, 0.955569, 1.546748");
+                    values ("0.020400, 0.024704, 0.035862, 0.065144, 0.142978, 0.350551, 0.904596", \
+                            "0.025513, 0.029907, 0.041203, 0.070602, 0.148491, 0.356168, 0.910267", \
+                            "0.036856, 0.042183, 0.053738, 0.083246, 0.161237, 0.368981, 0.923217", \
+                            "0.053622, 0.062273, 0.080058, 0.112810, 0.190813, 0.398286, 0.952939", \
+                            "0.076070, 0.090191, 0.119108, 0.171312, 0.259641, 0.466945, 1.020802", \
+                            "0.100609, 0.124255, 0.171876, 0.257153, 0.396802, 0.626267, 1.179590", \
+                            "0.111410, 0.150804, 0.230527, 0.371536, 0.599075, 0.955348, 1.547026");
                 }
                 fall_transition ("delay_7x7") {
-                    values ("0.013696, 0.019128, 0.033714, 0.072606, 0.176336, 0.453421, 1.193514", \
-                            "0.013702, 0.019135, 0.033695, 0.072574, 0.176333, 0.453373, 1.193541", \
-                            "0.018435, 0.022295, 0.034712, 0.072599, 0.176361, 0.453401, 1.193315", \
-                            "0.030922, 0.036248, 0.047654, 0.077422, 0.176436, 0.453711, 1.194171", \
-                            "0.054020, 0.062005, 0.078724, 0.110543, 0.188467, 0.453493, 1.194221", \
-                            "0.096896, 0.109416, 0.135081, 0.182635, 0.266128, 0.477339, 1.193555", \
-                            "0.175893, 0.197088, 0.238584, 0.311315, 0.437078, 0.650003, 1.234039");
+                    values ("0.013682, 0.019126, 0.033699, 0.072552, 0.176337, 0.453390, 1.193541", \
+                            "0.013700, 0.019127, 0.033683, 0.072585, 0.176337, 0.453483, 1.193930", \
+                            "0.018420, 0.022308, 0.034713, 0.072616, 0.176344, 0.453747, 1.193540", \
+                            "0.030873, 0.036232, 0.047654, 0.077356, 0.176438, 0.453557, 1.194350", \
+                            "0.054003, 0.061997, 0.078631, 0.110626, 0.188564, 0.453766, 1.193554", \
+                            "0.096765, 0.109528, 0.135216, 0.182648, 0.266328, 0.477643, 1.193602", \
+                            "0.175969, 0.197218, 0.238544, 0.311532, 0.436340, 0.650033, 1.234273");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_7x7") {
-                    values ("0.0057710, 0.0058482, 0.0059407, 0.0060098, 0.0060454, 0.0060607, 0.0060669", \
-                            "0.0055948, 0.0056821, 0.0058140, 0.0059383, 0.0060134, 0.0060478, 0.0060619", \
-                            "0.0054413, 0.0055104, 0.0056407, 0.0058116, 0.0059473, 0.0060195, 0.0060507", \
-                            "0.0053504, 0.0053927, 0.0054818, 0.0056402, 0.0058277, 0.0059604, 0.0060259", \
-                            "0.0053437, 0.0053589, 0.0054000, 0.0054952, 0.0056647, 0.0058519, 0.0059741", \
-                            "0.0054834, 0.0054708, 0.0054568, 0.0054669, 0.0055428, 0.0057057, 0.0058804", \
-                            "0.0059730, 0.0059172, 0.0058234, 0.0057074, 0.0056210, 0.0056338, 0.0057646");
+                    values ("0.0057710, 0.0058481, 0.0059406, 0.0060098, 0.0060454, 0.0060607, 0.0060669", \
+                            "0.0055948, 0.0056821, 0.0058140, 0.0059384, 0.0060134, 0.0060479, 0.0060619", \
+                            "0.0054411, 0.0055103, 0.0056407, 0.0058116, 0.0059473, 0.0060195, 0.0060507", \
+                            "0.0053505, 0.0053923, 0.0054817, 0.0056404, 0.0058277, 0.0059602, 0.0060259", \
+                            "0.0053438, 0.0053589, 0.0054001, 0.0054952, 0.0056648, 0.0058518, 0.0059741", \
+                            "0.0054837, 0.0054708, 0.0054568, 0.0054668, 0.0055428, 0.0057057, 0.0058803", \
+                            "0.0059728, 0.0059172, 0.0058234, 0.0057074, 0.0056210, 0.0056340, 0.0057647");
                 }
                 fall_power ("energy_7x7") {
-                    values ("-0.0001184, -0.0000689, -0.0000166, 0.0000172, 0.0000331, 0.0000396, 0.0000422", \
-                            "-0.0002684, -0.0001899, -0.0000915, -0.0000188, 0.0000182, 0.0000339, 0.0000400", \
-                            "-0.0004653, -0.0003713, -0.0002272, -0.0000928, -0.0000142, 0.0000209, 0.0000351", \
-                            "-0.0006391, -0.0005643, -0.0004163, -0.0002259, -0.0000810, -0.0000073, 0.0000240", \
-                            "-0.0007095, -0.0006728, -0.0005803, -0.0004030, -0.0001993, -0.0000633, 0.0000009", \
-                            "-0.0005969, -0.0006006, -0.0005896, -0.0005145, -0.0003434, -0.0001565, -0.0000412", \
-                            "-0.0000859, -0.0001453, -0.0002435, -0.0003387, -0.0003473, -0.0002308, -0.0000939");
+                    values ("-0.0001184, -0.0000689, -0.0000167, 0.0000172, 0.0000331, 0.0000396, 0.0000421", \
+                            "-0.0002683, -0.0001898, -0.0000917, -0.0000187, 0.0000183, 0.0000339, 0.0000400", \
+                            "-0.0004649, -0.0003714, -0.0002271, -0.0000928, -0.0000143, 0.0000209, 0.0000351", \
+                            "-0.0006394, -0.0005643, -0.0004165, -0.0002260, -0.0000811, -0.0000072, 0.0000240", \
+                            "-0.0007079, -0.0006728, -0.0005803, -0.0004029, -0.0001993, -0.0000632, 0.0000009", \
+                            "-0.0005969, -0.0006015, -0.0005895, -0.0005144, -0.0003434, -0.0001563, -0.0000411", \
+                            "-0.0000860, -0.0001462, -0.0002429, -0.0003381, -0.0003477, -0.0002307, -0.0000941");
                 }
             }
         }
@@ -263,55 +263,55 @@ library ("furow_source__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004518;
-            rise_capacitance : 0.004508;
-            fall_capacitance : 0.004529;
+            capacitance : 0.004520;
+            rise_capacitance : 0.004511;
+            fall_capacitance : 0.004530;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 when : "!B&!Z";
                 rise_power ("energy_7") {
-                    values ("-0.0053912, -0.0053909, -0.0053904, -0.0053891, -0.0053863, -0.0053813, -0.0053734");
+                    values ("-0.0053061, -0.0053060, -0.0053057, -0.0053054, -0.0053047, -0.0053034, -0.0053010");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0062077, 0.0062035, 0.0061997, 0.0061971, 0.0061968, 0.0061980, 0.0062027");
+                    values ("0.0061992, 0.0061938, 0.0061893, 0.0061863, 0.0061848, 0.0061838, 0.0061843");
                 }
             }
             internal_power () {
                 when : "B&Z";
                 rise_power ("energy_7") {
-                    values ("-0.0041250, -0.0041500, -0.0041819, -0.0042115, -0.0042316, -0.0042421, -0.0042429");
+                    values ("-0.0041082, -0.0041357, -0.0041696, -0.0042004, -0.0042224, -0.0042370, -0.0042460");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0050869, 0.0050874, 0.0050884, 0.0050905, 0.0050943, 0.0051009, 0.0051121");
+                    values ("0.0051800, 0.0051802, 0.0051804, 0.0051809, 0.0051818, 0.0051835, 0.0051869");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004081;
-            rise_capacitance : 0.004076;
-            fall_capacitance : 0.004086;
+            capacitance : 0.004086;
+            rise_capacitance : 0.004082;
+            fall_capacitance : 0.004090;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 when : "!A&!Z";
                 rise_power ("energy_7") {
-                    values ("-0.0053314, -0.0053316, -0.0053319, -0.0053322, -0.0053324, -0.0053325, -0.0053325");
+                    values ("-0.0053324, -0.0053324, -0.0053324, -0.0053324, -0.0053324, -0.0053324, -0.0053323");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0053633, 0.0053547, 0.0053510, 0.0053487, 0.0053473, 0.0053465, 0.0053455");
+                    values ("0.0053897, 0.0053630, 0.0053542, 0.0053506, 0.0053486, 0.0053471, 0.0053460");
                 }
             }
             internal_power () {
                 when : "A&Z";
                 rise_power ("energy_7") {
-                    values ("-0.0049635, -0.0050406, -0.0051144, -0.0051704, -0.0052081, -0.0052340, -0.0052528");
+                    values ("-0.0049349, -0.0050268, -0.0051112, -0.0051697, -0.0052080, -0.0052339, -0.0052528");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0053374, 0.0053375, 0.0053374, 0.0053375, 0.0053374, 0.0053375, 0.0053376");
+                    values ("0.0053375, 0.0053373, 0.0053375, 0.0053375, 0.0053374, 0.0053376, 0.0053376");
                 }
             }
         }
@@ -332,22 +332,22 @@ library ("furow_source__ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_7x7") {
-                    values ("0.183769, 0.194383, 0.220957, 0.286601, 0.452645, 0.887680, 2.044490", \
-                            "0.188628, 0.199227, 0.225833, 0.291511, 0.457620, 0.892484, 2.049050", \
-                            "0.199804, 0.210398, 0.236916, 0.302633, 0.468870, 0.903773, 2.060553", \
-                            "0.225566, 0.236070, 0.262327, 0.327780, 0.494220, 0.929575, 2.086031", \
-                            "0.283595, 0.293947, 0.319919, 0.385000, 0.551724, 0.988283, 2.145691", \
-                            "0.379447, 0.390072, 0.416388, 0.481817, 0.649180, 1.086131, 2.244838", \
-                            "0.513483, 0.524736, 0.551849, 0.617360, 0.783965, 1.222367, 2.381387");
+                    values ("0.183763, 0.194380, 0.220960, 0.286607, 0.452577, 0.887515, 2.044567", \
+                            "0.188625, 0.199234, 0.225800, 0.291535, 0.457593, 0.892442, 2.049461", \
+                            "0.199795, 0.210397, 0.236897, 0.302660, 0.468871, 0.903884, 2.060446", \
+                            "0.225577, 0.236074, 0.262346, 0.327801, 0.494296, 0.929599, 2.085764", \
+                            "0.283595, 0.293948, 0.319922, 0.385001, 0.551733, 0.988309, 2.145320", \
+                            "0.379457, 0.390052, 0.416410, 0.481869, 0.649257, 1.086331, 2.244811", \
+                            "0.513492, 0.524728, 0.551835, 0.617326, 0.783893, 1.222257, 2.381386");
                 }
                 rise_transition ("delay_7x7") {
-                    values ("0.065828, 0.077267, 0.108037, 0.191796, 0.418913, 1.028047, 2.654556", \
-                            "0.065825, 0.077245, 0.108005, 0.191721, 0.418843, 1.027546, 2.654644", \
-                            "0.065840, 0.077215, 0.107978, 0.191699, 0.418699, 1.027549, 2.654445", \
-                            "0.065840, 0.077268, 0.108024, 0.191675, 0.418641, 1.027609, 2.653771", \
-                            "0.066457, 0.077789, 0.108338, 0.191807, 0.418645, 1.027403, 2.653627", \
-                            "0.070924, 0.081931, 0.111826, 0.194477, 0.420018, 1.027484, 2.653594", \
-                            "0.081652, 0.091538, 0.119132, 0.198308, 0.422117, 1.029496, 2.654011");
+                    values ("0.065858, 0.077257, 0.108037, 0.191793, 0.418863, 1.027716, 2.654226", \
+                            "0.065836, 0.077223, 0.108006, 0.191743, 0.418845, 1.027903, 2.654522", \
+                            "0.065795, 0.077214, 0.107990, 0.191633, 0.418799, 1.027547, 2.654299", \
+                            "0.065854, 0.077272, 0.107981, 0.191694, 0.418681, 1.027579, 2.653589", \
+                            "0.066474, 0.077787, 0.108339, 0.191806, 0.418639, 1.027393, 2.653111", \
+                            "0.070945, 0.081943, 0.111826, 0.194505, 0.420005, 1.027443, 2.653207", \
+                            "0.081638, 0.091609, 0.119148, 0.198353, 0.422140, 1.029623, 2.654011");
                 }
             }
             timing () {
@@ -357,22 +357,22 @@ library ("furow_source__ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("delay_7x7") {
-                    values ("0.260272, 0.268345, 0.287055, 0.327408, 0.415285, 0.627521, 1.183165", \
-                            "0.263890, 0.271953, 0.290695, 0.331092, 0.419000, 0.631174, 1.186830", \
-                            "0.273530, 0.281595, 0.300263, 0.340653, 0.428585, 0.640744, 1.196302", \
-                            "0.299639, 0.307607, 0.326167, 0.366429, 0.454388, 0.666456, 1.222015", \
-                            "0.367057, 0.374926, 0.393331, 0.433487, 0.521536, 0.733861, 1.289383", \
-                            "0.524425, 0.532490, 0.551340, 0.592179, 0.680943, 0.893809, 1.449630", \
-                            "0.797223, 0.806646, 0.827812, 0.871854, 0.964477, 1.180888, 1.737862");
+                    values ("0.260278, 0.268344, 0.287060, 0.327409, 0.415293, 0.627504, 1.183249", \
+                            "0.263888, 0.271960, 0.290694, 0.331088, 0.418998, 0.631176, 1.186835", \
+                            "0.273552, 0.281568, 0.300264, 0.340671, 0.428598, 0.640660, 1.196303", \
+                            "0.299626, 0.307606, 0.326164, 0.366441, 0.454387, 0.666578, 1.222028", \
+                            "0.367044, 0.374936, 0.393330, 0.433484, 0.521520, 0.733857, 1.289379", \
+                            "0.524416, 0.532473, 0.551355, 0.592183, 0.680936, 0.893801, 1.449621", \
+                            "0.797211, 0.806670, 0.827815, 0.871829, 0.964484, 1.180892, 1.737853");
                 }
                 fall_transition ("delay_7x7") {
-                    values ("0.055754, 0.061451, 0.076179, 0.113750, 0.212060, 0.481945, 1.219693", \
-                            "0.055720, 0.061448, 0.076128, 0.113710, 0.211970, 0.481822, 1.218710", \
-                            "0.055735, 0.061440, 0.076121, 0.113670, 0.211881, 0.481780, 1.219008", \
-                            "0.055727, 0.061449, 0.076126, 0.113727, 0.211929, 0.481653, 1.219264", \
-                            "0.055831, 0.061546, 0.076356, 0.113845, 0.212057, 0.481801, 1.219380", \
-                            "0.059891, 0.065463, 0.079740, 0.116311, 0.213012, 0.481948, 1.219112", \
-                            "0.079853, 0.084462, 0.096567, 0.129958, 0.223608, 0.488326, 1.220985");
+                    values ("0.055777, 0.061474, 0.076140, 0.113812, 0.212068, 0.481914, 1.218918", \
+                            "0.055737, 0.061442, 0.076112, 0.113733, 0.211969, 0.481807, 1.218685", \
+                            "0.055738, 0.061440, 0.076120, 0.113708, 0.211965, 0.481634, 1.219308", \
+                            "0.055722, 0.061462, 0.076136, 0.113734, 0.211951, 0.481802, 1.219379", \
+                            "0.055814, 0.061566, 0.076315, 0.113889, 0.211914, 0.481742, 1.219154", \
+                            "0.059881, 0.065431, 0.079715, 0.116359, 0.213127, 0.481903, 1.219363", \
+                            "0.079832, 0.084457, 0.096553, 0.130020, 0.223612, 0.488514, 1.220988");
                 }
             }
             timing () {
@@ -382,22 +382,22 @@ library ("furow_source__ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_7x7") {
-                    values ("0.178417, 0.189053, 0.215653, 0.281336, 0.447676, 0.883319, 2.040531", \
-                            "0.183504, 0.194151, 0.220767, 0.286461, 0.452705, 0.888151, 2.045725", \
-                            "0.194089, 0.204760, 0.231333, 0.297055, 0.463451, 0.899049, 2.055778", \
-                            "0.217121, 0.227703, 0.254134, 0.319731, 0.486281, 0.921961, 2.079657", \
-                            "0.267454, 0.277961, 0.304208, 0.369593, 0.536509, 0.972896, 2.130795", \
-                            "0.356760, 0.367632, 0.394419, 0.460169, 0.627308, 1.064413, 2.223321", \
-                            "0.489769, 0.501514, 0.529696, 0.596623, 0.763911, 1.201624, 2.360638");
+                    values ("0.178801, 0.189398, 0.215906, 0.281499, 0.447745, 0.883145, 2.040503", \
+                            "0.183921, 0.194508, 0.221015, 0.286620, 0.452771, 0.888307, 2.045425", \
+                            "0.194578, 0.205147, 0.231621, 0.297235, 0.463531, 0.898846, 2.055901", \
+                            "0.217591, 0.228121, 0.254429, 0.319930, 0.486439, 0.922002, 2.079318", \
+                            "0.267953, 0.278388, 0.304508, 0.369804, 0.536648, 0.972966, 2.131020", \
+                            "0.357330, 0.368144, 0.394827, 0.460415, 0.627429, 1.064657, 2.223075", \
+                            "0.490430, 0.502115, 0.530167, 0.596939, 0.764097, 1.201764, 2.360628");
                 }
                 rise_transition ("delay_7x7") {
-                    values ("0.065846, 0.077269, 0.108007, 0.191636, 0.418879, 1.027842, 2.653257", \
-                            "0.065806, 0.077232, 0.107992, 0.191621, 0.418592, 1.027729, 2.654219", \
-                            "0.065850, 0.077213, 0.107966, 0.191634, 0.418596, 1.027563, 2.653756", \
-                            "0.065850, 0.077242, 0.107989, 0.191695, 0.418652, 1.027423, 2.653803", \
-                            "0.066521, 0.077816, 0.108393, 0.191785, 0.418653, 1.027411, 2.653566", \
-                            "0.071055, 0.082100, 0.111873, 0.193880, 0.419284, 1.027483, 2.653611", \
-                            "0.080861, 0.091166, 0.119507, 0.198676, 0.421469, 1.028173, 2.653384");
+                    values ("0.065824, 0.077241, 0.108002, 0.191706, 0.418881, 1.027551, 2.653324", \
+                            "0.065813, 0.077243, 0.107991, 0.191612, 0.418655, 1.027399, 2.653987", \
+                            "0.065831, 0.077251, 0.107937, 0.191569, 0.418650, 1.027563, 2.653926", \
+                            "0.065860, 0.077264, 0.107965, 0.191669, 0.418646, 1.027422, 2.653700", \
+                            "0.066523, 0.077812, 0.108369, 0.191777, 0.418633, 1.027329, 2.653350", \
+                            "0.071001, 0.082067, 0.111823, 0.193905, 0.419283, 1.027392, 2.653980", \
+                            "0.080735, 0.091108, 0.119414, 0.198666, 0.421535, 1.028151, 2.654053");
                 }
             }
             timing () {
@@ -407,74 +407,74 @@ library ("furow_source__ss_100C_1v60") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("delay_7x7") {
-                    values ("0.259294, 0.267514, 0.286515, 0.327344, 0.415902, 0.628659, 1.184852", \
-                            "0.264743, 0.272964, 0.291972, 0.332803, 0.421360, 0.634173, 1.190299", \
-                            "0.278120, 0.286362, 0.305389, 0.346272, 0.434881, 0.647652, 1.203880", \
-                            "0.307320, 0.315579, 0.334619, 0.375588, 0.464362, 0.677372, 1.233641", \
-                            "0.371842, 0.380018, 0.398987, 0.439970, 0.528938, 0.742089, 1.298552", \
-                            "0.511593, 0.520036, 0.539547, 0.581451, 0.671268, 0.885018, 1.441762", \
-                            "0.764398, 0.774008, 0.796074, 0.842476, 0.938275, 1.155679, 1.712970");
+                    values ("0.260613, 0.268638, 0.287335, 0.327817, 0.416111, 0.628802, 1.184916", \
+                            "0.266039, 0.274081, 0.292777, 0.333266, 0.421550, 0.634267, 1.190301", \
+                            "0.279513, 0.287553, 0.306252, 0.346760, 0.435083, 0.647833, 1.203884", \
+                            "0.308936, 0.316956, 0.335643, 0.376173, 0.464620, 0.677435, 1.233681", \
+                            "0.373457, 0.381458, 0.400090, 0.440594, 0.529224, 0.742195, 1.298612", \
+                            "0.513234, 0.521507, 0.540708, 0.582160, 0.671593, 0.885205, 1.441854", \
+                            "0.765862, 0.775329, 0.797151, 0.843232, 0.938642, 1.155848, 1.712997");
                 }
                 fall_transition ("delay_7x7") {
-                    values ("0.055751, 0.061424, 0.076165, 0.113707, 0.211939, 0.481685, 1.219374", \
-                            "0.055716, 0.061443, 0.076107, 0.113687, 0.211906, 0.481677, 1.218768", \
-                            "0.055721, 0.061456, 0.076130, 0.113659, 0.211908, 0.481640, 1.219333", \
-                            "0.055731, 0.061446, 0.076172, 0.113768, 0.211939, 0.481662, 1.218784", \
-                            "0.055806, 0.061529, 0.076308, 0.113799, 0.211983, 0.481529, 1.219328", \
-                            "0.059520, 0.065171, 0.079558, 0.116119, 0.212930, 0.481806, 1.219310", \
-                            "0.073281, 0.078958, 0.093487, 0.129938, 0.224396, 0.486906, 1.220029");
+                    values ("0.055741, 0.061441, 0.076159, 0.113684, 0.211995, 0.481667, 1.219320", \
+                            "0.055744, 0.061441, 0.076156, 0.113670, 0.211945, 0.481794, 1.219186", \
+                            "0.055743, 0.061439, 0.076129, 0.113664, 0.211912, 0.481730, 1.219187", \
+                            "0.055739, 0.061448, 0.076130, 0.113678, 0.211858, 0.481457, 1.219268", \
+                            "0.055797, 0.061544, 0.076273, 0.113820, 0.211968, 0.481671, 1.218632", \
+                            "0.059434, 0.065104, 0.079499, 0.116204, 0.213051, 0.481986, 1.219417", \
+                            "0.073169, 0.078844, 0.093408, 0.129914, 0.224175, 0.486858, 1.219889");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power ("energy_7x7") {
-                    values ("0.0101786, 0.0103202, 0.0106292, 0.0111179, 0.0115585, 0.0118294, 0.0120261", \
-                            "0.0101226, 0.0102634, 0.0105721, 0.0110705, 0.0115257, 0.0117902, 0.0119747", \
-                            "0.0099935, 0.0101304, 0.0104297, 0.0109267, 0.0114028, 0.0116692, 0.0118384", \
-                            "0.0097184, 0.0098415, 0.0101039, 0.0105503, 0.0110527, 0.0113761, 0.0115527", \
-                            "0.0091218, 0.0092184, 0.0094309, 0.0098230, 0.0103655, 0.0108360, 0.0111043", \
-                            "0.0085668, 0.0086415, 0.0088119, 0.0091426, 0.0096576, 0.0102345, 0.0106564", \
-                            "0.0084502, 0.0085069, 0.0086382, 0.0089013, 0.0093485, 0.0099329, 0.0104746");
+                    values ("0.0102122, 0.0103515, 0.0106554, 0.0111355, 0.0115679, 0.0118337, 0.0120277", \
+                            "0.0101496, 0.0102890, 0.0105932, 0.0110867, 0.0115342, 0.0117940, 0.0119764", \
+                            "0.0100079, 0.0101451, 0.0104432, 0.0109370, 0.0114096, 0.0116731, 0.0118399", \
+                            "0.0097226, 0.0098458, 0.0101079, 0.0105546, 0.0110562, 0.0113780, 0.0115540", \
+                            "0.0091236, 0.0092192, 0.0094317, 0.0098237, 0.0103665, 0.0108369, 0.0111051", \
+                            "0.0085653, 0.0086412, 0.0088111, 0.0091425, 0.0096590, 0.0102347, 0.0106564", \
+                            "0.0084509, 0.0085069, 0.0086417, 0.0089013, 0.0093484, 0.0099319, 0.0104747");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "!B";
                 fall_power ("energy_7x7") {
-                    values ("0.0220168, 0.0221558, 0.0224465, 0.0228657, 0.0232125, 0.0234242, 0.0235770", \
-                            "0.0218995, 0.0220357, 0.0223233, 0.0227407, 0.0230824, 0.0232843, 0.0234309", \
-                            "0.0216813, 0.0218135, 0.0220938, 0.0225063, 0.0228424, 0.0230302, 0.0231639", \
-                            "0.0213764, 0.0215018, 0.0217671, 0.0221646, 0.0225036, 0.0226851, 0.0228026", \
-                            "0.0210713, 0.0211792, 0.0214070, 0.0217708, 0.0221353, 0.0223599, 0.0224865", \
-                            "0.0207576, 0.0208451, 0.0210391, 0.0213820, 0.0218091, 0.0221469, 0.0223430", \
-                            "0.0207983, 0.0208674, 0.0210154, 0.0213087, 0.0217462, 0.0221727, 0.0224588");
+                    values ("0.0220670, 0.0222027, 0.0224853, 0.0228931, 0.0232282, 0.0234309, 0.0235795", \
+                            "0.0219290, 0.0220643, 0.0223475, 0.0227603, 0.0230946, 0.0232906, 0.0234336", \
+                            "0.0216931, 0.0218245, 0.0221046, 0.0225158, 0.0228503, 0.0230346, 0.0231660", \
+                            "0.0213803, 0.0215055, 0.0217704, 0.0221675, 0.0225063, 0.0226877, 0.0228042", \
+                            "0.0210715, 0.0211798, 0.0214082, 0.0217710, 0.0221375, 0.0223605, 0.0224877", \
+                            "0.0207579, 0.0208464, 0.0210383, 0.0213818, 0.0218118, 0.0221473, 0.0223434", \
+                            "0.0208002, 0.0208636, 0.0210176, 0.0213134, 0.0217452, 0.0221733, 0.0224610");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power ("energy_7x7") {
-                    values ("0.0091155, 0.0092538, 0.0095494, 0.0100164, 0.0104767, 0.0108076, 0.0110497", \
-                            "0.0089964, 0.0091318, 0.0094247, 0.0098893, 0.0103455, 0.0106670, 0.0109017", \
-                            "0.0088653, 0.0089991, 0.0092851, 0.0097449, 0.0102008, 0.0105134, 0.0107349", \
-                            "0.0087001, 0.0088224, 0.0090834, 0.0095191, 0.0099974, 0.0103410, 0.0105685", \
-                            "0.0084051, 0.0085079, 0.0087315, 0.0091352, 0.0096544, 0.0100891, 0.0103719", \
-                            "0.0080994, 0.0081790, 0.0083579, 0.0087028, 0.0092214, 0.0097569, 0.0101481", \
-                            "0.0079905, 0.0080465, 0.0081786, 0.0084501, 0.0089066, 0.0094833, 0.0099861");
+                    values ("0.0091432, 0.0092804, 0.0095720, 0.0100326, 0.0104862, 0.0108118, 0.0110512", \
+                            "0.0090093, 0.0091448, 0.0094362, 0.0098997, 0.0103521, 0.0106707, 0.0109032", \
+                            "0.0088690, 0.0090024, 0.0092884, 0.0097477, 0.0102030, 0.0105154, 0.0107358", \
+                            "0.0086988, 0.0088212, 0.0090835, 0.0095204, 0.0099985, 0.0103418, 0.0105688", \
+                            "0.0083974, 0.0085017, 0.0087290, 0.0091352, 0.0096550, 0.0100895, 0.0103723", \
+                            "0.0080812, 0.0081653, 0.0083499, 0.0087002, 0.0092210, 0.0097569, 0.0101482", \
+                            "0.0079534, 0.0080163, 0.0081591, 0.0084409, 0.0089038, 0.0094821, 0.0099858");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 fall_power ("energy_7x7") {
-                    values ("0.0219183, 0.0220573, 0.0223482, 0.0227788, 0.0231735, 0.0234421, 0.0236365", \
-                            "0.0218400, 0.0219776, 0.0222649, 0.0226889, 0.0230691, 0.0233189, 0.0234961", \
-                            "0.0217509, 0.0218856, 0.0221693, 0.0225914, 0.0229687, 0.0232085, 0.0233711", \
-                            "0.0216487, 0.0217803, 0.0220553, 0.0224691, 0.0228493, 0.0230904, 0.0232469", \
-                            "0.0215324, 0.0216497, 0.0219007, 0.0222992, 0.0226970, 0.0229634, 0.0231316", \
-                            "0.0213089, 0.0214058, 0.0216211, 0.0219995, 0.0224478, 0.0227932, 0.0230128", \
-                            "0.0211700, 0.0212353, 0.0213935, 0.0217069, 0.0221572, 0.0225843, 0.0228739");
+                    values ("0.0219948, 0.0221245, 0.0224006, 0.0228134, 0.0231923, 0.0234507, 0.0236399", \
+                            "0.0218993, 0.0220302, 0.0223041, 0.0227128, 0.0230813, 0.0233249, 0.0234987", \
+                            "0.0218010, 0.0219302, 0.0222042, 0.0226110, 0.0229784, 0.0232130, 0.0233727", \
+                            "0.0216929, 0.0218190, 0.0220852, 0.0224879, 0.0228580, 0.0230932, 0.0232483", \
+                            "0.0215657, 0.0216811, 0.0219269, 0.0223152, 0.0227049, 0.0229664, 0.0231328", \
+                            "0.0213223, 0.0214209, 0.0216376, 0.0220130, 0.0224550, 0.0227962, 0.0230140", \
+                            "0.0211412, 0.0212159, 0.0213847, 0.0217069, 0.0221609, 0.0225854, 0.0228746");
                 }
             }
         }

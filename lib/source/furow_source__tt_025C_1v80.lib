@@ -106,61 +106,61 @@ library ("furow_source__tt_025C_1v80") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_7x7") {
-                    values ("0.025650, 0.032373, 0.049612, 0.094229, 0.211971, 0.524947, 1.359718", \
-                            "0.030932, 0.037558, 0.054809, 0.099642, 0.217683, 0.531303, 1.367574", \
-                            "0.044707, 0.051077, 0.068006, 0.112867, 0.231208, 0.544320, 1.382242", \
-                            "0.069440, 0.079474, 0.100128, 0.144563, 0.262766, 0.576834, 1.413841", \
-                            "0.109770, 0.125984, 0.158821, 0.218453, 0.336857, 0.650198, 1.488357", \
-                            "0.177292, 0.202660, 0.255365, 0.350442, 0.508880, 0.822754, 1.659936", \
-                            "0.298076, 0.335860, 0.416394, 0.567766, 0.820006, 1.222973, 2.057427");
+                    values ("0.025652, 0.032372, 0.049614, 0.094227, 0.211995, 0.524988, 1.361252", \
+                            "0.030932, 0.037556, 0.054815, 0.099695, 0.217609, 0.531163, 1.368288", \
+                            "0.044708, 0.051081, 0.068034, 0.112885, 0.230891, 0.544660, 1.382146", \
+                            "0.069443, 0.079483, 0.100135, 0.144567, 0.262892, 0.576527, 1.414057", \
+                            "0.109777, 0.125936, 0.158826, 0.218446, 0.336846, 0.651124, 1.487875", \
+                            "0.177289, 0.202637, 0.255207, 0.350439, 0.508886, 0.822654, 1.659939", \
+                            "0.298232, 0.336050, 0.416579, 0.567313, 0.820043, 1.222997, 2.057436");
                 }
                 rise_transition ("delay_7x7") {
-                    values ("0.021187, 0.029980, 0.053415, 0.115984, 0.283266, 0.729617, 1.921860", \
-                            "0.021192, 0.029975, 0.053419, 0.115962, 0.283103, 0.729436, 1.921185", \
-                            "0.024389, 0.031601, 0.053421, 0.116020, 0.283275, 0.729764, 1.921424", \
-                            "0.038503, 0.045384, 0.061732, 0.117035, 0.283225, 0.729461, 1.921155", \
-                            "0.063328, 0.073663, 0.094636, 0.138716, 0.285569, 0.729598, 1.922132", \
-                            "0.104401, 0.121305, 0.155198, 0.215223, 0.333694, 0.732752, 1.922124", \
-                            "0.171312, 0.198026, 0.253786, 0.352068, 0.510891, 0.831602, 1.922987");
+                    values ("0.021189, 0.029960, 0.053405, 0.115995, 0.283255, 0.729563, 1.922092", \
+                            "0.021192, 0.029960, 0.053413, 0.115998, 0.283169, 0.729796, 1.921498", \
+                            "0.024364, 0.031603, 0.053431, 0.116002, 0.283265, 0.729377, 1.922050", \
+                            "0.038502, 0.045399, 0.061712, 0.116992, 0.283213, 0.729393, 1.921147", \
+                            "0.063389, 0.073553, 0.094681, 0.138688, 0.285449, 0.729433, 1.922153", \
+                            "0.104405, 0.121356, 0.154939, 0.215210, 0.333717, 0.732522, 1.922126", \
+                            "0.171510, 0.198340, 0.253617, 0.351967, 0.511175, 0.831598, 1.922687");
                 }
                 cell_fall ("delay_7x7") {
-                    values ("0.014015, 0.016887, 0.024280, 0.043560, 0.094751, 0.231251, 0.595603", \
-                            "0.018614, 0.021567, 0.029033, 0.048414, 0.099634, 0.236141, 0.600490", \
-                            "0.025388, 0.030152, 0.039937, 0.059726, 0.111002, 0.247443, 0.611906", \
-                            "0.032996, 0.040522, 0.056107, 0.084513, 0.137434, 0.273842, 0.638270", \
-                            "0.037922, 0.050059, 0.074735, 0.119788, 0.195535, 0.335063, 0.698734", \
-                            "0.029692, 0.048978, 0.088231, 0.160090, 0.279465, 0.472941, 0.840226", \
-                            "-0.018697, 0.011224, 0.073440, 0.186887, 0.377295, 0.681431, 1.166030");
+                    values ("0.014013, 0.016888, 0.024271, 0.043566, 0.094744, 0.231245, 0.595535", \
+                            "0.018614, 0.021570, 0.029027, 0.048409, 0.099658, 0.236133, 0.600593", \
+                            "0.025392, 0.030138, 0.039945, 0.059731, 0.110998, 0.247514, 0.611793", \
+                            "0.032968, 0.040532, 0.056065, 0.084531, 0.137436, 0.273800, 0.638213", \
+                            "0.037926, 0.050052, 0.074704, 0.119751, 0.195505, 0.335042, 0.698766", \
+                            "0.029688, 0.048869, 0.088332, 0.159883, 0.279464, 0.472919, 0.840198", \
+                            "-0.018743, 0.011164, 0.073414, 0.187113, 0.377430, 0.681500, 1.166023");
                 }
                 fall_transition ("delay_7x7") {
-                    values ("0.008484, 0.012011, 0.021432, 0.046627, 0.113890, 0.293532, 0.773213", \
-                            "0.009770, 0.012708, 0.021452, 0.046636, 0.113960, 0.293625, 0.773329", \
-                            "0.015843, 0.018943, 0.025800, 0.047473, 0.113932, 0.293627, 0.773430", \
-                            "0.026774, 0.031402, 0.041041, 0.059853, 0.116229, 0.293595, 0.773846", \
-                            "0.046268, 0.053510, 0.068271, 0.095481, 0.145091, 0.297547, 0.773415", \
-                            "0.081165, 0.092573, 0.115722, 0.157766, 0.229739, 0.359294, 0.778293", \
-                            "0.145138, 0.163278, 0.199940, 0.266211, 0.376592, 0.559708, 0.902591");
+                    values ("0.008481, 0.012011, 0.021442, 0.046639, 0.113898, 0.293749, 0.773400", \
+                            "0.009764, 0.012702, 0.021459, 0.046619, 0.113943, 0.293614, 0.773266", \
+                            "0.015846, 0.018959, 0.025813, 0.047467, 0.113935, 0.293578, 0.773774", \
+                            "0.026740, 0.031429, 0.041084, 0.059860, 0.116237, 0.293615, 0.773256", \
+                            "0.046279, 0.053514, 0.068215, 0.095517, 0.144972, 0.297477, 0.773634", \
+                            "0.081177, 0.092555, 0.115797, 0.157536, 0.229693, 0.359343, 0.777831", \
+                            "0.145182, 0.163282, 0.199971, 0.265724, 0.376038, 0.559706, 0.902784");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 rise_power ("energy_7x7") {
-                    values ("0.0069917, 0.0071184, 0.0072944, 0.0074450, 0.0075296, 0.0075672, 0.0075822", \
-                            "0.0067695, 0.0068761, 0.0070673, 0.0072927, 0.0074543, 0.0075355, 0.0075698", \
-                            "0.0066291, 0.0066952, 0.0068353, 0.0070677, 0.0073120, 0.0074687, 0.0075424", \
-                            "0.0066012, 0.0066278, 0.0066968, 0.0068500, 0.0070997, 0.0073410, 0.0074841", \
-                            "0.0067507, 0.0067383, 0.0067308, 0.0067676, 0.0069059, 0.0071499, 0.0073736", \
-                            "0.0073115, 0.0072434, 0.0071320, 0.0070033, 0.0069332, 0.0070087, 0.0072183", \
-                            "0.0089400, 0.0087548, 0.0084505, 0.0080435, 0.0075994, 0.0072692, 0.0071893");
+                    values ("0.0069910, 0.0071183, 0.0072944, 0.0074450, 0.0075296, 0.0075672, 0.0075822", \
+                            "0.0067695, 0.0068761, 0.0070671, 0.0072926, 0.0074542, 0.0075355, 0.0075698", \
+                            "0.0066291, 0.0066952, 0.0068349, 0.0070680, 0.0073122, 0.0074687, 0.0075424", \
+                            "0.0066012, 0.0066278, 0.0066967, 0.0068499, 0.0070997, 0.0073409, 0.0074842", \
+                            "0.0067503, 0.0067382, 0.0067307, 0.0067675, 0.0069059, 0.0071500, 0.0073736", \
+                            "0.0073117, 0.0072432, 0.0071322, 0.0070033, 0.0069333, 0.0070088, 0.0072183", \
+                            "0.0089400, 0.0087546, 0.0084506, 0.0080434, 0.0075995, 0.0072693, 0.0071895");
                 }
                 fall_power ("energy_7x7") {
-                    values ("-0.0004127, -0.0003286, -0.0002347, -0.0001710, -0.0001405, -0.0001280, -0.0001231", \
-                            "-0.0006397, -0.0005238, -0.0003659, -0.0002373, -0.0001684, -0.0001389, -0.0001273", \
-                            "-0.0008861, -0.0007725, -0.0005762, -0.0003655, -0.0002279, -0.0001631, -0.0001366", \
-                            "-0.0010354, -0.0009669, -0.0008120, -0.0005654, -0.0003412, -0.0002131, -0.0001567", \
-                            "-0.0009758, -0.0009678, -0.0009139, -0.0007592, -0.0005088, -0.0003024, -0.0001948", \
-                            "-0.0004646, -0.0005409, -0.0006409, -0.0006932, -0.0006073, -0.0004102, -0.0002499", \
-                            "0.0011964, 0.0009787, 0.0006105, 0.0001594, -0.0001962, -0.0003112, -0.0002474");
+                    values ("-0.0004126, -0.0003286, -0.0002347, -0.0001710, -0.0001405, -0.0001280, -0.0001231", \
+                            "-0.0006397, -0.0005240, -0.0003661, -0.0002373, -0.0001684, -0.0001389, -0.0001273", \
+                            "-0.0008855, -0.0007727, -0.0005759, -0.0003656, -0.0002278, -0.0001630, -0.0001366", \
+                            "-0.0010354, -0.0009660, -0.0008120, -0.0005657, -0.0003411, -0.0002131, -0.0001566", \
+                            "-0.0009766, -0.0009671, -0.0009162, -0.0007590, -0.0005078, -0.0003029, -0.0001946", \
+                            "-0.0004647, -0.0005400, -0.0006405, -0.0006958, -0.0006094, -0.0004086, -0.0002485", \
+                            "0.0011970, 0.0009804, 0.0006116, 0.0001589, -0.0001961, -0.0003131, -0.0002462");
                 }
             }
         }
@@ -263,55 +263,55 @@ library ("furow_source__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004615;
-            rise_capacitance : 0.004605;
-            fall_capacitance : 0.004625;
+            capacitance : 0.004616;
+            rise_capacitance : 0.004606;
+            fall_capacitance : 0.004626;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 when : "!B&!Z";
                 rise_power ("energy_7") {
-                    values ("-0.0069423, -0.0069422, -0.0069417, -0.0069407, -0.0069388, -0.0069355, -0.0069302");
+                    values ("-0.0068731, -0.0068731, -0.0068728, -0.0068728, -0.0068721, -0.0068712, -0.0068696");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0079473, 0.0079408, 0.0079360, 0.0079328, 0.0079315, 0.0079314, 0.0079337");
+                    values ("0.0079410, 0.0079340, 0.0079288, 0.0079255, 0.0079237, 0.0079223, 0.0079217");
                 }
             }
             internal_power () {
                 when : "B&Z";
                 rise_power ("energy_7") {
-                    values ("-0.0052350, -0.0052737, -0.0053148, -0.0053471, -0.0053681, -0.0053802, -0.0053840");
+                    values ("-0.0052161, -0.0052594, -0.0053019, -0.0053349, -0.0053573, -0.0053723, -0.0053824");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0064023, 0.0064027, 0.0064036, 0.0064052, 0.0064079, 0.0064128, 0.0064208");
+                    values ("0.0064840, 0.0064841, 0.0064843, 0.0064847, 0.0064854, 0.0064867, 0.0064894");
                 }
             }
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004175;
-            rise_capacitance : 0.004174;
-            fall_capacitance : 0.004176;
+            capacitance : 0.004178;
+            rise_capacitance : 0.004178;
+            fall_capacitance : 0.004179;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             internal_power () {
                 when : "!A&!Z";
                 rise_power ("energy_7") {
-                    values ("-0.0068368, -0.0068368, -0.0068369, -0.0068369, -0.0068368, -0.0068368, -0.0068368");
+                    values ("-0.0068371, -0.0068370, -0.0068369, -0.0068368, -0.0068368, -0.0068368, -0.0068368");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0068751, 0.0068667, 0.0068623, 0.0068592, 0.0068573, 0.0068558, 0.0068544");
+                    values ("0.0068880, 0.0068689, 0.0068628, 0.0068596, 0.0068574, 0.0068556, 0.0068542");
                 }
             }
             internal_power () {
                 when : "A&Z";
                 rise_power ("energy_7") {
-                    values ("-0.0063970, -0.0065144, -0.0065984, -0.0066548, -0.0066919, -0.0067180, -0.0067375");
+                    values ("-0.0063534, -0.0065039, -0.0065976, -0.0066547, -0.0066918, -0.0067179, -0.0067374");
                 }
                 fall_power ("energy_7") {
-                    values ("0.0068340, 0.0068337, 0.0068337, 0.0068340, 0.0068339, 0.0068341, 0.0068342");
+                    values ("0.0068339, 0.0068337, 0.0068339, 0.0068340, 0.0068340, 0.0068342, 0.0068342");
                 }
             }
         }
@@ -332,22 +332,22 @@ library ("furow_source__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_7x7") {
-                    values ("0.114031, 0.121491, 0.140357, 0.187604, 0.307528, 0.621727, 1.457505", \
-                            "0.118435, 0.125891, 0.144752, 0.192016, 0.312009, 0.626200, 1.461746", \
-                            "0.128500, 0.135923, 0.154681, 0.201810, 0.321955, 0.636159, 1.471794", \
-                            "0.151473, 0.158759, 0.177233, 0.224032, 0.344452, 0.659375, 1.495062", \
-                            "0.190896, 0.198213, 0.216721, 0.263603, 0.383928, 0.699650, 1.536407", \
-                            "0.239950, 0.247408, 0.265907, 0.312266, 0.432595, 0.748895, 1.586240", \
-                            "0.282714, 0.291090, 0.310707, 0.357177, 0.476280, 0.792137, 1.630610");
+                    values ("0.114030, 0.121488, 0.140362, 0.187607, 0.307541, 0.621727, 1.457505", \
+                            "0.118438, 0.125881, 0.144747, 0.191996, 0.312013, 0.626204, 1.461790", \
+                            "0.128504, 0.135920, 0.154680, 0.201810, 0.321943, 0.636232, 1.471776", \
+                            "0.151478, 0.158761, 0.177224, 0.224021, 0.344460, 0.659370, 1.495062", \
+                            "0.190894, 0.198227, 0.216718, 0.263591, 0.383885, 0.699637, 1.536150", \
+                            "0.239954, 0.247411, 0.265922, 0.312258, 0.432541, 0.748940, 1.586284", \
+                            "0.282735, 0.291076, 0.310716, 0.357168, 0.476264, 0.792103, 1.630597");
                 }
                 rise_transition ("delay_7x7") {
-                    values ("0.044953, 0.053268, 0.075863, 0.137457, 0.303998, 0.749788, 1.940860", \
-                            "0.044954, 0.053253, 0.075833, 0.137436, 0.303946, 0.749821, 1.940167", \
-                            "0.044939, 0.053247, 0.075850, 0.137397, 0.303874, 0.749625, 1.940369", \
-                            "0.045069, 0.053393, 0.075944, 0.137384, 0.303931, 0.749533, 1.940392", \
-                            "0.046895, 0.055048, 0.077396, 0.138343, 0.304018, 0.749309, 1.939710", \
-                            "0.051304, 0.058836, 0.079918, 0.139624, 0.305184, 0.750285, 1.940112", \
-                            "0.063574, 0.069936, 0.088176, 0.143624, 0.306115, 0.751172, 1.940988");
+                    values ("0.044956, 0.053260, 0.075862, 0.137451, 0.304061, 0.749783, 1.940583", \
+                            "0.044950, 0.053270, 0.075834, 0.137407, 0.303941, 0.749728, 1.939893", \
+                            "0.044938, 0.053256, 0.075848, 0.137397, 0.303873, 0.749708, 1.940192", \
+                            "0.045076, 0.053389, 0.075943, 0.137448, 0.303933, 0.749498, 1.940391", \
+                            "0.046902, 0.055051, 0.077370, 0.138333, 0.304026, 0.749313, 1.939607", \
+                            "0.051309, 0.058837, 0.079921, 0.139624, 0.305202, 0.750335, 1.940026", \
+                            "0.063607, 0.069980, 0.088183, 0.143625, 0.306023, 0.751169, 1.941016");
                 }
             }
             timing () {
@@ -357,22 +357,22 @@ library ("furow_source__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("delay_7x7") {
-                    values ("0.170413, 0.175930, 0.188683, 0.215991, 0.274689, 0.414666, 0.780118", \
-                            "0.173379, 0.178875, 0.191628, 0.218940, 0.277619, 0.417617, 0.782994", \
-                            "0.182557, 0.188008, 0.200669, 0.227938, 0.286607, 0.426567, 0.791945", \
-                            "0.208616, 0.214022, 0.226578, 0.253723, 0.312420, 0.452383, 0.817781", \
-                            "0.274950, 0.280306, 0.292807, 0.319979, 0.378866, 0.519049, 0.884515", \
-                            "0.405008, 0.410964, 0.424483, 0.453064, 0.513902, 0.655645, 1.021149", \
-                            "0.614795, 0.622380, 0.639289, 0.672710, 0.737004, 0.880293, 1.248119");
+                    values ("0.170412, 0.175929, 0.188682, 0.215997, 0.274681, 0.414673, 0.780127", \
+                            "0.173377, 0.178873, 0.191615, 0.218941, 0.277631, 0.417614, 0.782992", \
+                            "0.182559, 0.188009, 0.200669, 0.227937, 0.286611, 0.426595, 0.791940", \
+                            "0.208619, 0.214014, 0.226581, 0.253730, 0.312397, 0.452408, 0.817773", \
+                            "0.274944, 0.280307, 0.292809, 0.319974, 0.378871, 0.519049, 0.884512", \
+                            "0.405016, 0.410965, 0.424483, 0.453079, 0.513893, 0.655644, 1.021120", \
+                            "0.614793, 0.622382, 0.639290, 0.672709, 0.736998, 0.880287, 1.248117");
                 }
                 fall_transition ("delay_7x7") {
-                    values ("0.037533, 0.041199, 0.050705, 0.075017, 0.138490, 0.312689, 0.790301", \
-                            "0.037538, 0.041191, 0.050680, 0.074997, 0.138447, 0.312561, 0.790199", \
-                            "0.037535, 0.041183, 0.050687, 0.074965, 0.138448, 0.312603, 0.790127", \
-                            "0.037522, 0.041204, 0.050738, 0.075041, 0.138446, 0.312559, 0.789901", \
-                            "0.037911, 0.041580, 0.051102, 0.075355, 0.138583, 0.312577, 0.789971", \
-                            "0.047581, 0.050619, 0.058913, 0.081477, 0.143262, 0.314676, 0.790244", \
-                            "0.066992, 0.070265, 0.078304, 0.097864, 0.153192, 0.319964, 0.793983");
+                    values ("0.037533, 0.041209, 0.050700, 0.075024, 0.138502, 0.312686, 0.790252", \
+                            "0.037538, 0.041174, 0.050686, 0.074998, 0.138447, 0.312474, 0.790186", \
+                            "0.037539, 0.041187, 0.050687, 0.074963, 0.138447, 0.312563, 0.790296", \
+                            "0.037528, 0.041226, 0.050756, 0.075044, 0.138449, 0.312527, 0.789899", \
+                            "0.037910, 0.041587, 0.051101, 0.075317, 0.138583, 0.312579, 0.790119", \
+                            "0.047563, 0.050619, 0.058913, 0.081457, 0.143291, 0.314690, 0.790474", \
+                            "0.066948, 0.070267, 0.078309, 0.097865, 0.153241, 0.320061, 0.794183");
                 }
             }
             timing () {
@@ -382,22 +382,22 @@ library ("furow_source__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_7x7") {
-                    values ("0.110905, 0.118377, 0.137231, 0.184395, 0.304423, 0.618989, 1.454950", \
-                            "0.115081, 0.122555, 0.141402, 0.188580, 0.308663, 0.623127, 1.459008", \
-                            "0.123981, 0.131428, 0.150218, 0.197313, 0.317454, 0.632115, 1.467749", \
-                            "0.143424, 0.150791, 0.169383, 0.216287, 0.336659, 0.651716, 1.487897", \
-                            "0.178836, 0.186261, 0.204895, 0.251732, 0.372147, 0.687717, 1.524548", \
-                            "0.226656, 0.234381, 0.253380, 0.300202, 0.420607, 0.736660, 1.573938", \
-                            "0.270947, 0.279616, 0.300024, 0.347722, 0.467605, 0.783419, 1.621264");
+                    values ("0.111052, 0.118501, 0.137332, 0.184456, 0.304453, 0.618985, 1.454938", \
+                            "0.115258, 0.122711, 0.141519, 0.188643, 0.308694, 0.623149, 1.458776", \
+                            "0.124160, 0.131589, 0.150339, 0.197384, 0.317490, 0.632052, 1.467833", \
+                            "0.143622, 0.150958, 0.169515, 0.216357, 0.336712, 0.651749, 1.487873", \
+                            "0.179077, 0.186454, 0.205049, 0.251823, 0.372194, 0.687836, 1.524550", \
+                            "0.226937, 0.234625, 0.253557, 0.300320, 0.420614, 0.736676, 1.573945", \
+                            "0.271206, 0.279849, 0.300218, 0.347857, 0.467650, 0.783441, 1.621114");
                 }
                 rise_transition ("delay_7x7") {
-                    values ("0.044950, 0.053260, 0.075829, 0.137410, 0.303919, 0.749786, 1.940051", \
-                            "0.044940, 0.053256, 0.075789, 0.137388, 0.303850, 0.749687, 1.939713", \
-                            "0.044956, 0.053282, 0.075852, 0.137328, 0.303765, 0.749394, 1.940135", \
-                            "0.045086, 0.053367, 0.075920, 0.137393, 0.303855, 0.749304, 1.939445", \
-                            "0.046823, 0.054947, 0.077104, 0.137963, 0.303873, 0.749446, 1.939837", \
-                            "0.051150, 0.058850, 0.080036, 0.139572, 0.304599, 0.749734, 1.939984", \
-                            "0.062208, 0.069053, 0.088178, 0.144019, 0.305883, 0.750552, 1.940332");
+                    values ("0.044923, 0.053267, 0.075830, 0.137412, 0.303904, 0.749659, 1.940015", \
+                            "0.044947, 0.053277, 0.075788, 0.137390, 0.303850, 0.749773, 1.940335", \
+                            "0.044962, 0.053274, 0.075809, 0.137331, 0.303844, 0.749538, 1.940233", \
+                            "0.045074, 0.053344, 0.075912, 0.137390, 0.303802, 0.749302, 1.939952", \
+                            "0.046813, 0.054948, 0.077094, 0.137974, 0.303872, 0.749337, 1.939819", \
+                            "0.051126, 0.058866, 0.080063, 0.139563, 0.304596, 0.749615, 1.940008", \
+                            "0.062209, 0.069068, 0.088133, 0.143999, 0.305871, 0.750555, 1.940684");
                 }
             }
             timing () {
@@ -407,74 +407,74 @@ library ("furow_source__tt_025C_1v80") {
                 timing_sense : "positive_unate";
                 timing_type : "combinational";
                 cell_fall ("delay_7x7") {
-                    values ("0.169981, 0.175538, 0.188373, 0.215856, 0.274844, 0.415157, 0.780811", \
-                            "0.175182, 0.180740, 0.193575, 0.221075, 0.280075, 0.420375, 0.786028", \
-                            "0.187306, 0.192875, 0.205714, 0.233233, 0.292270, 0.432640, 0.798330", \
-                            "0.214135, 0.219678, 0.232489, 0.260027, 0.319150, 0.459579, 0.825326", \
-                            "0.274408, 0.279934, 0.292756, 0.320364, 0.379708, 0.520327, 0.886176", \
-                            "0.390940, 0.396982, 0.410892, 0.440396, 0.501991, 0.643876, 1.009906", \
-                            "0.593285, 0.600440, 0.616694, 0.650363, 0.717077, 0.862290, 1.229130");
+                    values ("0.170622, 0.176089, 0.188772, 0.216094, 0.274960, 0.415190, 0.780833", \
+                            "0.175817, 0.181286, 0.193977, 0.221306, 0.280177, 0.420425, 0.786043", \
+                            "0.188029, 0.193483, 0.206165, 0.233499, 0.292401, 0.432690, 0.798296", \
+                            "0.214917, 0.220354, 0.232997, 0.260329, 0.319292, 0.459624, 0.825342", \
+                            "0.275203, 0.280622, 0.293276, 0.320675, 0.379845, 0.520372, 0.886192", \
+                            "0.391736, 0.397693, 0.411456, 0.440753, 0.502156, 0.643936, 1.009927", \
+                            "0.593701, 0.600811, 0.617040, 0.650584, 0.717206, 0.862339, 1.229120");
                 }
                 fall_transition ("delay_7x7") {
-                    values ("0.037535, 0.041195, 0.050681, 0.075014, 0.138434, 0.312521, 0.790358", \
-                            "0.037527, 0.041198, 0.050682, 0.074997, 0.138423, 0.312562, 0.790227", \
-                            "0.037504, 0.041200, 0.050687, 0.075015, 0.138376, 0.312644, 0.790255", \
-                            "0.037530, 0.041211, 0.050720, 0.075001, 0.138442, 0.312613, 0.790323", \
-                            "0.037972, 0.041598, 0.051080, 0.075287, 0.138547, 0.312675, 0.790000", \
-                            "0.044355, 0.047929, 0.057227, 0.080846, 0.142462, 0.314000, 0.790062", \
-                            "0.058596, 0.062276, 0.071582, 0.094640, 0.153735, 0.319850, 0.792031");
+                    values ("0.037526, 0.041167, 0.050689, 0.074996, 0.138425, 0.312570, 0.790006", \
+                            "0.037526, 0.041190, 0.050703, 0.074959, 0.138403, 0.312545, 0.789942", \
+                            "0.037541, 0.041180, 0.050688, 0.074969, 0.138430, 0.312522, 0.790176", \
+                            "0.037519, 0.041204, 0.050726, 0.075033, 0.138413, 0.312645, 0.789919", \
+                            "0.037942, 0.041610, 0.051067, 0.075240, 0.138529, 0.312556, 0.790249", \
+                            "0.044271, 0.047879, 0.057188, 0.080843, 0.142452, 0.313982, 0.789919", \
+                            "0.058551, 0.062245, 0.071556, 0.094612, 0.153761, 0.320009, 0.792087");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "B";
                 rise_power ("energy_7x7") {
-                    values ("0.0124612, 0.0126540, 0.0130824, 0.0137742, 0.0144114, 0.0147867, 0.0150287", \
-                            "0.0123354, 0.0125237, 0.0129424, 0.0136371, 0.0142938, 0.0146651, 0.0148900", \
-                            "0.0120866, 0.0122627, 0.0126463, 0.0132936, 0.0139745, 0.0143773, 0.0145930", \
-                            "0.0114927, 0.0116308, 0.0119378, 0.0124973, 0.0132316, 0.0137948, 0.0140814", \
-                            "0.0106811, 0.0107864, 0.0110338, 0.0115107, 0.0122449, 0.0130002, 0.0134781", \
-                            "0.0102609, 0.0103404, 0.0105279, 0.0109074, 0.0115508, 0.0123582, 0.0130366", \
-                            "0.0107714, 0.0108209, 0.0109458, 0.0112259, 0.0117548, 0.0125220, 0.0133169");
+                    values ("0.0125251, 0.0127133, 0.0131291, 0.0138059, 0.0144273, 0.0147935, 0.0150312", \
+                            "0.0123768, 0.0125636, 0.0129768, 0.0136621, 0.0143081, 0.0146717, 0.0148919", \
+                            "0.0121002, 0.0122766, 0.0126591, 0.0133046, 0.0139828, 0.0143815, 0.0145954", \
+                            "0.0114938, 0.0116325, 0.0119390, 0.0124991, 0.0132324, 0.0137954, 0.0140818", \
+                            "0.0106813, 0.0107867, 0.0110337, 0.0115114, 0.0122454, 0.0130004, 0.0134785", \
+                            "0.0102609, 0.0103401, 0.0105254, 0.0109066, 0.0115499, 0.0123585, 0.0130368", \
+                            "0.0107688, 0.0108223, 0.0109492, 0.0112325, 0.0117557, 0.0125211, 0.0133167");
                 }
             }
             internal_power () {
                 related_pin : "A";
                 when : "!B";
                 fall_power ("energy_7x7") {
-                    values ("0.0277437, 0.0279280, 0.0283170, 0.0288768, 0.0293396, 0.0296107, 0.0297908", \
-                            "0.0274501, 0.0276279, 0.0280075, 0.0285603, 0.0290164, 0.0292770, 0.0294493", \
-                            "0.0270454, 0.0272143, 0.0275766, 0.0281138, 0.0285611, 0.0288028, 0.0289544", \
-                            "0.0266301, 0.0267852, 0.0271136, 0.0276204, 0.0280825, 0.0283432, 0.0284865", \
-                            "0.0262674, 0.0263953, 0.0266746, 0.0271520, 0.0276868, 0.0280485, 0.0282453", \
-                            "0.0261745, 0.0262678, 0.0264905, 0.0269201, 0.0275076, 0.0280122, 0.0283177", \
-                            "0.0270174, 0.0270739, 0.0272242, 0.0275695, 0.0281202, 0.0287145, 0.0291288");
+                    values ("0.0278030, 0.0279814, 0.0283597, 0.0289046, 0.0293553, 0.0296178, 0.0297922", \
+                            "0.0274751, 0.0276516, 0.0280277, 0.0285768, 0.0290274, 0.0292822, 0.0294509", \
+                            "0.0270508, 0.0272194, 0.0275809, 0.0281172, 0.0285631, 0.0288051, 0.0289547", \
+                            "0.0266310, 0.0267883, 0.0271143, 0.0276218, 0.0280844, 0.0283437, 0.0284865", \
+                            "0.0262689, 0.0263972, 0.0266743, 0.0271528, 0.0276850, 0.0280484, 0.0282457", \
+                            "0.0261754, 0.0262679, 0.0264906, 0.0269218, 0.0275074, 0.0280120, 0.0283213", \
+                            "0.0270192, 0.0270733, 0.0272258, 0.0275685, 0.0281264, 0.0287168, 0.0291281");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "A";
                 rise_power ("energy_7x7") {
-                    values ("0.0110021, 0.0111872, 0.0115937, 0.0122461, 0.0128942, 0.0133450, 0.0136483", \
-                            "0.0108176, 0.0109988, 0.0113946, 0.0120332, 0.0126671, 0.0130967, 0.0133835", \
-                            "0.0106316, 0.0108034, 0.0111761, 0.0117890, 0.0124347, 0.0128750, 0.0131472", \
-                            "0.0103031, 0.0104516, 0.0107738, 0.0113426, 0.0120395, 0.0125827, 0.0129111", \
-                            "0.0098618, 0.0099795, 0.0102424, 0.0107397, 0.0114602, 0.0121554, 0.0126194", \
-                            "0.0096019, 0.0096884, 0.0098876, 0.0102897, 0.0109506, 0.0117332, 0.0123586", \
-                            "0.0099453, 0.0099971, 0.0101296, 0.0104253, 0.0109680, 0.0117351, 0.0124951");
+                    values ("0.0110433, 0.0112256, 0.0116263, 0.0122704, 0.0129086, 0.0133511, 0.0136507", \
+                            "0.0108272, 0.0110074, 0.0114029, 0.0120402, 0.0126734, 0.0131010, 0.0133855", \
+                            "0.0106310, 0.0108039, 0.0111766, 0.0117905, 0.0124357, 0.0128757, 0.0131479", \
+                            "0.0103006, 0.0104496, 0.0107735, 0.0113436, 0.0120398, 0.0125830, 0.0129110", \
+                            "0.0098537, 0.0099746, 0.0102388, 0.0107386, 0.0114603, 0.0121553, 0.0126195", \
+                            "0.0095846, 0.0096744, 0.0098780, 0.0102854, 0.0109490, 0.0117327, 0.0123584", \
+                            "0.0099074, 0.0099659, 0.0101087, 0.0104138, 0.0109627, 0.0117333, 0.0124947");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 when : "!A";
                 fall_power ("energy_7x7") {
-                    values ("0.0276385, 0.0278172, 0.0281931, 0.0287505, 0.0292576, 0.0295881, 0.0298084", \
-                            "0.0275149, 0.0276910, 0.0280642, 0.0286183, 0.0291171, 0.0294300, 0.0296274", \
-                            "0.0273727, 0.0275456, 0.0279125, 0.0284624, 0.0289628, 0.0292727, 0.0294623", \
-                            "0.0272288, 0.0273925, 0.0277413, 0.0282778, 0.0287875, 0.0291135, 0.0293097", \
-                            "0.0270135, 0.0271569, 0.0274713, 0.0279937, 0.0285532, 0.0289441, 0.0291759", \
-                            "0.0267409, 0.0268478, 0.0270998, 0.0275685, 0.0281769, 0.0286810, 0.0290029", \
-                            "0.0270383, 0.0271026, 0.0272642, 0.0276217, 0.0281888, 0.0287697, 0.0291730");
+                    values ("0.0277012, 0.0278715, 0.0282339, 0.0287777, 0.0292721, 0.0295949, 0.0298108", \
+                            "0.0275658, 0.0277361, 0.0280973, 0.0286381, 0.0291263, 0.0294335, 0.0296290", \
+                            "0.0274194, 0.0275865, 0.0279424, 0.0284806, 0.0289706, 0.0292758, 0.0294632", \
+                            "0.0272708, 0.0274295, 0.0277700, 0.0282951, 0.0287949, 0.0291166, 0.0293104", \
+                            "0.0270476, 0.0271884, 0.0274970, 0.0280105, 0.0285609, 0.0289466, 0.0291767", \
+                            "0.0267462, 0.0268562, 0.0271096, 0.0275784, 0.0281825, 0.0286833, 0.0290035", \
+                            "0.0269936, 0.0270643, 0.0272415, 0.0276113, 0.0281868, 0.0287686, 0.0291731");
                 }
             }
         }
