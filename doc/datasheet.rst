@@ -38,34 +38,35 @@ fu_tap has the ports VGND and VPWR only, as the kit's tapvpwrvgnd_1.
 Its n-tap ties the nwell to VPWR and its p-tap ties the substrate to VGND through li1 and the rails.
 fu_fill has the four supply ports and no device.
 
-Each signal pin lies on li1 and covers the li1 track crossings below, at each of which an mcon fits inside the pin.
+Each signal pin lies on li1.
+The table below counts, for every signal pin of lib/source/furow_source.lef, the li1 track crossings at which a 0.17 um square mcon lies wholly inside the pin's li1 shapes.
+The count is made by harness/pin_crossings.tcl, which is the count that the pin access study of the target library will run, and every pin has at least the two crossings that the template asks for.
 
-============  =====  ===========================================================
-Cell          Pin    Track crossings covered (x, y in um)
-============  =====  ===========================================================
-fu_inv_1      A      (0.23, 1.19), (0.69, 1.19)
-fu_inv_1      Y      (1.15, 0.51), (1.15, 0.85), (1.15, 1.19), (1.15, 1.53), (1.15, 1.87), (1.15, 2.21)
-fu_th22_1     A      (0.69, 1.53), (1.15, 1.53), (1.61, 1.53), (1.61, 1.19)
-fu_th22_1     B      (0.69, 1.19), (1.15, 1.19)
-fu_th22_1     Z      (2.99, 1.53), (3.45, 1.53), (3.45, 1.87), (3.45, 2.21), (3.45, 0.51)
-============  =====  ===========================================================
+.. include:: tables/pins.rst
 
 4 Timing and energy
 ===================
 
-The table below gives one point of each logic cell at tt_025C_1v80, an input transition of 0.0531 ns and a load of 3.565 fF (index 3 of both axes of the kit's hd grid).
-The arc is A to Y for the inverters, A to Z for fu_th22_1 (rise under when B, fall under when !B) and A to X for maj3_1.
-The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which the characterisation run of `make char` wrote and which was committed at 680f3da.
-The kit figures are read from the kit's sky130_fd_sc_hd__tt_025C_1v80.lib, and those of maj3_1 are interpolated along its own load index, which has no 3.565 fF point.
+The table below sets each logic cell beside its kit twin at tt_025C_1v80, at an input transition of 0.0531 ns and a load of 3.565 fF (the third point of both axes of the kit's hd grid).
+The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and options as the furow cells.
+The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which signoff's rebuilt check holds to the Liberty written in the same run, and the twin's from build/lib/kit/kit_twins__tt_025C_1v80.lib.
+The ratio row gives the furow figure over the twin's.
+The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
+
+The arcs are A to Y for the inverters, A to X for maj3_1, and A to Z for fu_th22_1 (rise under when B and fall under when !B).
+The maj3_1 twin carries its arcs under the side states in which A switches X (B and C differ), and each table holds the slower of the two.
 Delays are taken at 50% of the supply and transitions from 20% to 80%.
-Energies are Liberty internal energies, which in furow are the supply charge times VDD less the load's CV^2 on a rising output.
-The kit splits the load's energy between the edges in another way, so only the sum of rise and fall energy compares between the two libraries.
+Energy is the sum of the rise and fall internal energies, each the supply charge times VDD less the load's CV^2 on a rising output, so it does not depend on how a library splits the load's energy between the edges.
+Input capacitance is the Liberty capacitance of pin A, the mean of its rise and fall input charge over the swing.
+Area is the Liberty area, which is the cell outline.
 
 .. include:: tables/timing.rst
 
-fu_inv_1 has the kit's device sizes, yet rises 11 ps slower than sky130_fd_sc_hd__inv_1 at this point.
-signoff's arcs check simulates the same extracted netlist again and agrees with the furow tables, so the table is true to the drawn cell and the difference lies in the layout and extraction.
-fu_th22_1 matches maj3_1 in rise delay and falls 149 ps sooner, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS.
+fu_inv_1 has the kit's device sizes and lies within 2% of its twin in delay and transition, so its layout costs 0.7 ps of rise delay at this point.
+It draws 5% more energy, and its extracted netlist shows why: drain areas of 0.192 and 0.295 um2 against the twin's 0.169 and 0.260, and 0.43 fF of wiring on Y against 0.39 fF.
+fu_th22_1 matches maj3_1 in rise delay and falls in 0.53 of its time, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS.
+It costs 1.12 times the area, and each input drives four gates of the set, reset and hold networks (two NMOS of 0.60 um and two PMOS of 1.0 um, against four devices of 0.42 um in maj3_1), which gives 1.56 times the input capacitance and 1.40 times the energy.
+The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test).
 
 5 Characterisation
 ==================
@@ -87,6 +88,14 @@ The test accuracy_1ps of tests/char.test holds the adaptive run at grid point (3
 
 Each arc of fu_th22_1 carries the side state in which its input edge switches Z in a `when` condition, so the A to Z arc has a rise table under when B and a fall table under when !B.
 Pin capacitance is the input charge over the swing, leakage is given for every input state and stored state, and internal energy is the supply charge times VDD, less the load's CV^2 on a rising output.
+
+Every slot of a deck lasts 2 ns plus six time constants of the load through 25 kohm, so that the slowest output seen at ss_100C_1v60 (sky130_fd_sc_hd__maj3_1, whose output falls 0.57 ns after the fastest input edge at the lightest load) settles within 1% of its rail before the next edge.
+
+The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1 and a21o_1 are characterised with the same decks at both corners, from state tables of their own in cells/twins, into build/lib/kit/, which is not committed.
+`signoff run signoff/kit.toml` judges them in every run of .ci/run.
+Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 9.0% from them, within the 10% allowed.
+At ss_100C_1v60 they lie a median 10.1% from the kit's tables (inv_1 falls 21% faster than its table), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
+These medians were measured by signoff 1.6c on the Liberty of the run in section 7.
 
 The own bench char/benches/th22_sequences.sp drives fu_th22_1 through all twelve input edges of its six reachable states in one ngspice session per corner, the partial-NULL hold (11 to 10 and 11 to 01 with Z held high) included.
 signoff's spec check runs it on the extracted netlist at both corners and holds the row th22_sequence_errors (samples of Z more than 10% of the supply from the state table) to zero.

@@ -5,6 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here liberty.tcl]
+source [file join $here pin_crossings.tcl]
 source [file join $here .. tech source.tcl]
 
 namespace eval datasheet {
@@ -12,16 +13,16 @@ namespace eval datasheet {
     variable kit     [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
     variable corner  tt_025C_1v80
 
-    # One common table point: input transition (ns) and load (pF)
+    # One common table point, index 3 of both axes: input transition (ns) and load (pF)
     variable slew    0.0531329
     variable load    0.0035653
 
-    # Cell, its arc (input, output, when for rise, when for fall), kit twin and its arc
+    # Cell, its arc (input, output), kit twin and the twin's arc
     variable rows {
-        fu_inv_1  {A Y "" ""}   sky130_fd_sc_hd__inv_1  {A Y "" ""}
-        fu_th22_1 {A Z B !B}    sky130_fd_sc_hd__maj3_1 {A X "" ""}
-        fu_tap    {}            sky130_fd_sc_hd__tapvpwrvgnd_1 {}
-        fu_fill   {}            sky130_fd_sc_hd__fill_1 {}
+        fu_inv_1  {A Y}         sky130_fd_sc_hd__inv_1          {A Y}
+        fu_th22_1 {A Z}         sky130_fd_sc_hd__maj3_1         {A X}
+        fu_tap    {}            sky130_fd_sc_hd__tapvpwrvgnd_1  {}
+        fu_fill   {}            sky130_fd_sc_hd__fill_1         {}
     }
 }
 
@@ -32,10 +33,23 @@ proc datasheet::own_liberty {} {
     return [file join $root lib source furow_source__$corner.lib]
 }
 
+# The kit twins as characterised in this build by the project's characteriser
+proc datasheet::twin_liberty {} {
+    variable root
+    variable corner
+    return [file join $root build lib kit kit_twins__$corner.lib]
+}
+
+# The kit's shipped Liberty
 proc datasheet::kit_liberty {} {
     variable kit
     variable corner
     return [file join $kit lib sky130_fd_sc_hd__$corner.lib]
+}
+
+proc datasheet::own_lef {} {
+    variable root
+    return [file join $root lib source furow_source.lef]
 }
 
 # Devices of one .subckt in a CDL file: list of {model w l}.
@@ -103,11 +117,30 @@ proc datasheet::size {path cell} {
 }
 
 # ---- timing and energy ----------------------------------------------------------
-# Rise and fall delay and transition (ps) and energy (fJ) at the common point.
+# The one group of a pin's timing or internal_power groups from the related pin
+# that holds the named table, whatever its when condition. A cell that holds
+# the table under two conditions is refused, because the point would be a choice.
+proc datasheet::group_with {pin kind related table} {
+    set found {}
+    foreach group [liberty::children $pin $kind] {
+        set attributes [dict get $group attributes]
+        if {![dict exists $attributes related_pin] || [dict get $attributes related_pin] ne $related} continue
+        if {[llength [liberty::children $group $table]]} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "pin [dict get $pin name] has [llength $found] $kind groups from $related with a $table table"
+    }
+    return [lindex $found 0]
+}
+
+# Area (um2), rise and fall delay and transition (ps), the sum of rise and fall
+# energy (fJ) and the input capacitance (fF) at the common point.
 proc datasheet::point {path cell arc} {
     variable slew
     variable load
-    lassign $arc input output rise_when fall_when
+    lassign $arc input output
     set text [files::read $path]
     set templates [dict create]
     foreach name {delay_7x7 energy_7x7} {
@@ -117,40 +150,65 @@ proc datasheet::point {path cell arc} {
     }
     set group [lindex [liberty::parse [liberty::cell_text $text $cell]] 0]
     set pin [liberty::pin $group $output]
-    set figures [dict create]
-    foreach {edge when} [list rise $rise_when fall $fall_when] {
-        set timing [liberty::arc $pin timing $input $when]
-        set power [liberty::arc $pin internal_power $input $when]
+    set figures [dict create area [liberty::attribute $group area] \
+        capacitance [expr {1000.0 * [liberty::attribute [liberty::pin $group $input] capacitance]}]]
+    set energy 0.0
+    foreach edge {rise fall} {
+        set timing [group_with $pin timing $input cell_$edge]
         dict set figures delay_$edge [expr {1000.0 * [liberty::value $timing cell_$edge $slew $load $templates]}]
+        set timing [group_with $pin timing $input ${edge}_transition]
         dict set figures slew_$edge [expr {1000.0 * [liberty::value $timing ${edge}_transition $slew $load $templates]}]
-        dict set figures energy_$edge [expr {1000.0 * [liberty::value $power ${edge}_power $slew $load $templates]}]
+        set power [group_with $pin internal_power $input ${edge}_power]
+        set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $slew $load $templates]}]
     }
+    dict set figures energy $energy
     return $figures
 }
 
+# Each figure of the furow cell over the same figure of its twin.
+proc datasheet::ratios {own twin} {
+    set found [dict create]
+    dict for {key value} $own {
+        set other [dict get $twin $key]
+        if {$other == 0} {
+            error "the twin's $key is zero, so no ratio can be given"
+        }
+        dict set found $key [expr {$value / $other}]
+    }
+    return $found
+}
+
 # ---- one row ------------------------------------------------------------------
-proc datasheet::row {cell arc library cdl lef} {
+proc datasheet::row {cell cdl lef} {
     lassign [size $lef $cell] width height
     set devices [devices $cdl $cell]
-    set row [dict create cell $cell width $width height $height \
+    return [dict create cell $cell width $width height $height \
         sites [expr {round($width / $template::site_width)}] \
         area [expr {$width * $height}] transistors [llength $devices] sizes [sizes $devices]]
-    if {[llength $arc] > 0} {
-        set row [dict merge $row [point $library $cell $arc]]
-    }
-    return $row
 }
 
 proc datasheet::rows {} {
-    variable root
     variable rows
     variable kit
     set found {}
     foreach {cell arc twin twin_arc} $rows {
-        lappend found [row $cell $arc [own_liberty] [file join $root cells cdl $cell.cdl] \
-            [file join $root lib source furow_source.lef]]
-        lappend found [row $twin $twin_arc [kit_liberty] [file join $kit cdl sky130_fd_sc_hd.cdl] \
-            [file join $kit lef sky130_fd_sc_hd.lef]]
+        lappend found [row $cell [file join $::datasheet::root cells cdl $cell.cdl] [own_lef]]
+        lappend found [row $twin [file join $kit cdl sky130_fd_sc_hd.cdl] [file join $kit lef sky130_fd_sc_hd.lef]]
+    }
+    return $found
+}
+
+# Four lines for each logic cell: the cell, its twin from this build, their
+# ratio and the twin as the kit's shipped Liberty gives it.
+proc datasheet::comparisons {} {
+    variable rows
+    set found {}
+    foreach {cell arc twin twin_arc} $rows {
+        if {[llength $arc] == 0} continue
+        set own [point [own_liberty] $cell $arc]
+        set same [point [twin_liberty] $twin $twin_arc]
+        lappend found [list $cell "furow" $own] [list $twin "this build" $same] \
+            [list "" "ratio" [ratios $own $same]] [list $twin "kit Liberty" [point [kit_liberty] $twin $twin_arc]]
     }
     return $found
 }
@@ -196,17 +254,36 @@ proc datasheet::cell_table {rows} {
     return [table {Cell "Size (um)" Sites "Area (um2)" Transistors "Devices (count, kind, W in um)"} $lines]
 }
 
-proc datasheet::timing_table {rows} {
+proc datasheet::timing_table {comparisons} {
     set lines {}
-    foreach row $rows {
-        if {![dict exists $row delay_rise]} continue
-        set line [list [dict get $row cell]]
-        foreach key {delay_rise delay_fall slew_rise slew_fall energy_rise energy_fall} {
-            lappend line [format %.1f [dict get $row $key]]
+    foreach item $comparisons {
+        lassign $item cell source figures
+        set number [expr {$source eq "ratio" ? "%.2f" : "%.1f"}]
+        set line [list $cell $source [format %.2f [dict get $figures area]]]
+        foreach key {delay_rise delay_fall slew_rise slew_fall energy} {
+            lappend line [format $number [dict get $figures $key]]
         }
+        lappend line [format %.2f [dict get $figures capacitance]]
         lappend lines $line
     }
-    return [table {Cell "Rise delay (ps)" "Fall delay (ps)" "Rise transition (ps)" "Fall transition (ps)" "Rise energy (fJ)" "Fall energy (fJ)"} $lines]
+    return [table {Cell Figures "Area (um2)" "Rise delay (ps)" "Fall delay (ps)" "Rise transition (ps)" \
+        "Fall transition (ps)" "Energy, rise + fall (fJ)" "Input capacitance (fF)"} $lines]
+}
+
+# Every signal pin with the li1 track crossings at which an mcon fits inside it.
+proc datasheet::pin_table {} {
+    variable rows
+    set cells {}
+    foreach {cell arc twin twin_arc} $rows {
+        lappend cells $cell
+    }
+    set lines {}
+    foreach item [crossings::of_library [own_lef] $cells] {
+        lassign $item cell pin points
+        lappend lines [list $cell $pin [llength $points] \
+            [join [lmap point $points {format "(%.2f, %.2f)" {*}$point}] ", "]]
+    }
+    return [table {Cell Pin Crossings "Track crossings (x, y in um)"} $lines]
 }
 
 proc datasheet::template_table {} {
@@ -236,9 +313,8 @@ proc datasheet::template_table {} {
 }
 
 # ---- output ---------------------------------------------------------------------
-proc datasheet::write_part {path text} {
-    set banner ".. Generated by harness/datasheet.tcl from tech/source.tcl, lib/source, cells/cdl\n"
-    append banner ".. and the kit's sky130_fd_sc_hd LEF, Liberty and CDL. Do not edit.\n\n"
+proc datasheet::write_part {path sources text} {
+    set banner ".. Generated by harness/datasheet.tcl from $sources. Do not edit.\n\n"
     set channel [open $path.part w]
     puts -nonewline $channel $banner$text
     close $channel
@@ -246,11 +322,19 @@ proc datasheet::write_part {path text} {
 }
 
 proc datasheet::write {folder} {
+    variable corner
     file mkdir $folder
     set rows [rows]
-    write_part [file join $folder template.rst] [template_table]
-    write_part [file join $folder cells.rst] [cell_table $rows]
-    write_part [file join $folder timing.rst] [timing_table $rows]
+    set comparisons [comparisons]
+    set pins [pin_table]
+    write_part [file join $folder template.rst] "tech/source.tcl" [template_table]
+    write_part [file join $folder cells.rst] \
+        "lib/source/furow_source.lef, cells/cdl and the kit's\n.. sky130_fd_sc_hd LEF and CDL" [cell_table $rows]
+    write_part [file join $folder pins.rst] \
+        "lib/source/furow_source.lef\n.. by the crossing count of harness/pin_crossings.tcl" $pins
+    write_part [file join $folder timing.rst] \
+        "lib/source/furow_source__$corner.lib,\n.. build/lib/kit/kit_twins__$corner.lib (make twins) and the kit's sky130_fd_sc_hd__$corner.lib" \
+        [timing_table $comparisons]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

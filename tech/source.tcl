@@ -36,6 +36,7 @@ namespace eval template {
     # ---- pins and taps ------------------------------------------------------
     variable pin_layer         li1
     variable pin_crossings     2
+    variable pin_contact       0.17
     variable tap_cell          fu_tap
     variable tap_distance      15.0
 }

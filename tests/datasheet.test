@@ -11,16 +11,14 @@ set folder [check::scratch datasheet]
 # ---- areas ---------------------------------------------------------------------
 # Three unithd sites of 0.46 um in a 2.72 um row: 3 x 0.46 x 2.72 = 3.7536 um2.
 check::case inverter_area {
-    set row [datasheet::row fu_inv_1 {} [datasheet::own_liberty] \
-        [file join $check::root cells cdl fu_inv_1.cdl] [file join $check::root lib source furow_source.lef]]
+    set row [datasheet::row fu_inv_1 [file join $check::root cells cdl fu_inv_1.cdl] [datasheet::own_lef]]
     check::near [dict get $row area] 3.7536 1e-6 "fu_inv_1 area"
     check::expect {[dict get $row sites] == 3} "fu_inv_1 is [dict get $row sites] sites"
 }
 
 # Nine sites: 9 x 0.46 x 2.72 = 11.2608 um2.
 check::case th22_area {
-    set row [datasheet::row fu_th22_1 {} [datasheet::own_liberty] \
-        [file join $check::root cells cdl fu_th22_1.cdl] [file join $check::root lib source furow_source.lef]]
+    set row [datasheet::row fu_th22_1 [file join $check::root cells cdl fu_th22_1.cdl] [datasheet::own_lef]]
     check::near [dict get $row area] 11.2608 1e-6 "fu_th22_1 area"
     check::expect {[dict get $row transistors] == 12} "fu_th22_1 has [dict get $row transistors] transistors"
 }
@@ -30,18 +28,27 @@ check::case th22_area {
 # read from the kit's tt Liberty: cell_rise 0.0566328, cell_fall 0.0410519,
 # rise_transition 0.0404175, fall_transition 0.0253538 ns.
 check::case kit_inverter_point {
-    set figures [datasheet::point $kit_lib sky130_fd_sc_hd__inv_1 {A Y "" ""}]
+    set figures [datasheet::point $kit_lib sky130_fd_sc_hd__inv_1 {A Y}]
     check::near [dict get $figures delay_rise] 56.6328 0.001 "inv_1 rise delay (ps)"
     check::near [dict get $figures delay_fall] 41.0519 0.001 "inv_1 fall delay (ps)"
     check::near [dict get $figures slew_rise] 40.4175 0.001 "inv_1 rise transition (ps)"
     check::near [dict get $figures slew_fall] 25.3538 0.001 "inv_1 fall transition (ps)"
 }
 
+# The same point of the power tables: rise_power 0.0125411 and fall_power
+# -0.0071223 pJ, so the sum is 5.4188 fJ. Pin A's capacitance is 0.002302 pF.
+check::case kit_inverter_energy_and_capacitance {
+    set figures [datasheet::point $kit_lib sky130_fd_sc_hd__inv_1 {A Y}]
+    check::near [dict get $figures energy] 5.4188 0.0001 "inv_1 rise plus fall energy (fJ)"
+    check::near [dict get $figures capacitance] 2.302 0.0001 "inv_1 pin A capacitance (fF)"
+    check::near [dict get $figures area] 3.7536 1e-6 "inv_1 area (um2)"
+}
+
 # sky130_fd_sc_hd__maj3_1 has loads 0.00338867 and 0.00882184 pF around 0.0035653 pF.
 # cell_fall of row 3 is 0.3484217 and 0.3866463 ns there, so
 # 0.3484217 + (0.0035653 - 0.00338867) / (0.00882184 - 0.00338867) x 0.0382246 = 0.3496644 ns.
 check::case kit_maj3_between_loads {
-    set figures [datasheet::point $kit_lib sky130_fd_sc_hd__maj3_1 {A X "" ""}]
+    set figures [datasheet::point $kit_lib sky130_fd_sc_hd__maj3_1 {A X}]
     check::near [dict get $figures delay_fall] 349.6644 0.01 "maj3_1 fall delay (ps)"
 }
 
@@ -67,8 +74,52 @@ check::case missing_lef_macro_fails {
     }
 }
 
+# ---- ratios ------------------------------------------------------------------------
+# 68.0 / 40.0 = 1.7 and 40.0 / 68.0 = 0.588, so a ratio the wrong way up is seen.
+check::case ratio_is_own_over_twin {
+    set ratios [datasheet::ratios {delay_rise 68.0 delay_fall 40.0} {delay_rise 40.0 delay_fall 68.0}]
+    check::near [dict get $ratios delay_rise] 1.7 1e-9 "68 over 40"
+    check::near [dict get $ratios delay_fall] 0.5882353 1e-6 "40 over 68"
+}
+
+check::case ratio_over_zero_fails {
+    if {![catch {datasheet::ratios {energy 6.0} {energy 0.0}}]} {
+        check::fail "a ratio over a zero energy was given"
+    }
+}
+
+# ---- arc choice ----------------------------------------------------------------------
+# slow_first and slow_last hold an A to Z rise table under both B and !B, so no
+# one point stands for the cell.
+check::case two_conditions_refused {
+    set path [file join $check::root tests cases char two_arcs.lib]
+    foreach cell {slow_first slow_last} {
+        set pin [liberty::pin [liberty::cell $path $cell] Z]
+        if {![catch {datasheet::group_with $pin timing A cell_rise} message]} {
+            check::fail "$cell: a rise table under two conditions was taken"
+        }
+        check::expect {[string match "*2 timing groups*" $message]} "$cell: $message"
+        check::expect {[dict get [datasheet::group_with $pin timing A cell_fall] attributes when] in {B !B}} \
+            "$cell: the one fall table was not found"
+    }
+}
+
+# The generator is pointed at a copy of the project that holds lib/source
+# and no build/lib/kit.
+check::case missing_twin_liberty_fails {
+    file mkdir [file join $folder copy lib]
+    file copy -force [file join $check::root lib source] [file join $folder copy lib]
+    set saved $datasheet::root
+    set datasheet::root [file join $folder copy]
+    set failed [catch {datasheet::comparisons} message]
+    set datasheet::root $saved
+    check::expect {$failed} "the comparison ran with no twin Liberty"
+    check::expect {[string match "*cannot read*kit_twins__*" $message]} "$message"
+}
+
+# ---- bad input ---------------------------------------------------------------------
 check::case missing_liberty_fails {
-    if {![catch {datasheet::point [file join $folder none.lib] fu_inv_1 {A Y "" ""}}]} {
+    if {![catch {datasheet::point [file join $folder none.lib] fu_inv_1 {A Y}}]} {
         check::fail "a missing Liberty gave figures"
     }
 }
@@ -77,7 +128,7 @@ check::case garbled_liberty_fails {
     set text [files::read [datasheet::own_liberty]]
     set cut [string range $text 0 [expr {[string first "pin (\"Y\")" $text] + 200}]]
     files::write [file join $folder cut.lib] $cut
-    if {![catch {datasheet::point [file join $folder cut.lib] fu_inv_1 {A Y "" ""}}]} {
+    if {![catch {datasheet::point [file join $folder cut.lib] fu_inv_1 {A Y}}]} {
         check::fail "a Liberty cut off inside fu_inv_1 gave figures"
     }
 }
@@ -93,7 +144,7 @@ check::case generator_writes_tables {
     set output [file join $folder tables]
     lassign [check::run tclsh [file join $check::root harness datasheet.tcl] $output] code text
     check::expect {$code == 0} "the generator stopped: $text"
-    foreach part {template cells timing} {
+    foreach part {template cells pins timing} {
         set written [files::read [file join $output $part.rst]]
         check::expect {[string match "*Generated by harness/datasheet.tcl*" $written]} "$part.rst has no banner"
     }
@@ -103,7 +154,7 @@ check::case committed_tables_are_current {
     set output [file join $folder current]
     lassign [check::run tclsh [file join $check::root harness datasheet.tcl] $output] code text
     check::expect {$code == 0} "the generator stopped: $text"
-    foreach part {template cells timing} {
+    foreach part {template cells pins timing} {
         set fresh [files::read [file join $output $part.rst]]
         set committed [files::read [file join $check::root doc tables $part.rst]]
         check::expect {$fresh eq $committed} "doc/tables/$part.rst differs from a fresh run; run make datasheet"

@@ -31,15 +31,19 @@ and the tests are run with
 
 which ends with a line "N passed, N failed".
 `make report` prints each cell's DRC error count under Magic's default style and under its full rules, grouped by rule, and its LVS result, with an LVS failure classed as an open, a short or a device mismatch.
+`make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1 and a21o_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
+`make datasheet` writes the datasheet's tables in doc/tables/ from the committed views, the kit twins and the kit's files.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
 Everything built lies below build/.
 
 ## 3 Sign-off
 
 The project needs the command `signoff`, installed on the build machine, as its sign-off tool.
-`signoff run signoff/source.toml` judges the built library and its routed block, and only a last line of SIGNOFF PASS is signed off.
+`signoff run signoff/source.toml` judges the built library and its routed block, and `signoff run signoff/kit.toml` judges the kit twins' Liberty against the kit's own tables and fresh ngspice runs.
+Only a last line of SIGNOFF PASS is signed off.
 Items that are not met yet, and the cells, faults and steps not built yet, are listed in signoff/pending with their reasons.
-`.ci/run` installs what it needs, builds, runs the tests and the report, and runs signoff, with its planted faults, on a clean clone.
+`.ci/run` installs what it needs, builds, runs the tests and the report, and runs both configurations whole, the source one with its planted faults, on a clean clone.
+It fails when either configuration fails.
 
 ## 4 Tools
 
