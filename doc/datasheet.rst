@@ -51,6 +51,7 @@ The table below sets each logic cell beside its kit twin at tt_025C_1v80, at an 
 The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and options as the furow cells.
 The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which signoff's rebuilt check holds to the Liberty written in the same run, and the twin's from build/lib/kit/kit_twins__tt_025C_1v80.lib.
 The ratio row gives the furow figure over the twin's.
+The table was written by `make datasheet` from the Liberty of commit 0c1cece, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
 The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
 
 The arcs are A to Y for the inverters, A to X for maj3_1, and A to Z for fu_th22_1 (rise under when B and fall under when !B).
@@ -95,7 +96,7 @@ The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1 and a21o_1 are characterised
 `signoff run signoff/kit.toml` judges them in every run of .ci/run.
 Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 9.0% from them, within the 10% allowed.
 At ss_100C_1v60 they lie a median 10.1% from the kit's tables (inv_1 falls 21% faster than its table), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
-These medians were measured by signoff 1.6c on the Liberty of the run in section 7.
+These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty that `make twins` writes at commit 0c1cece.
 
 The own bench char/benches/th22_sequences.sp drives fu_th22_1 through all twelve input edges of its six reachable states in one ngspice session per corner, the partial-NULL hold (11 to 10 and 11 to 01 with Z held high) included.
 signoff's spec check runs it on the extracted netlist at both corners and holds the row th22_sequence_errors (samples of Z more than 10% of the supply from the state table) to zero.
@@ -127,29 +128,31 @@ fu_fill     54
 =========
 
 The stage times below were measured by `.ci/run` on clean clones, each once on all eight cores of the build machine and once on two (taskset -c 0,1).
-Commit 3284c8d holds the four cells, the block and the characteriser with no fault entry yet.
-Commit f52fa4d adds the check harness (`make report` and the LVS classifier with their tests) and the eight fault entries of the six release 1 faults.
-All four runs ended in SIGNOFF PASS.
+Commit f52fa4d holds the four cells, the block, the check harness and the eight fault entries of the six release 1 faults.
+Commit 0c1cece adds the kit twins, their characterisation (the stage kit twins) and the whole run of signoff/kit.toml.
+The source configuration ended in SIGNOFF PASS in all four runs, and at 0c1cece the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
 
 ==================  ===========  ===========  ===========  ===========
-Stage               3284c8d, 8   3284c8d, 2   f52fa4d, 8   f52fa4d, 2
+Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2
 ==================  ===========  ===========  ===========  ===========
-views               1            2            2            1
-implant check       0            0            0            1
-extraction          3            4            4            5
-characterisation    31           70           36           85
-routed block        46           47           68           50
-build (rest)        1            0            1            0
-tests               74           66           227          222
-report                                        9            9
-signoff             12           23           53           85
-total               168          212          401          458
-build/ (MB)         7.5          7.5          24           24
+views               2            1            1            2
+implant check       0            1            0            0
+extraction          4            5            3            8
+characterisation    36           85           28           65
+kit twins                                     88           220
+routed block        68           50           51           49
+build (rest)        1            0            0            0
+tests               227          222          186          234
+report              9            9            7            10
+signoff             53           85           41           95
+signoff, kit twins                            8            11
+total               401          458          413          694
+build/ (MB)         24           24           28           28
 ==================  ===========  ===========  ===========  ===========
 
 Times are wall seconds, and the column heads give the commit and the number of cores.
-Characterisation of four cells at two corners takes about 2.8 core-minutes, against the 22 core-minutes planned for twelve cells.
+Characterisation of the four furow cells at two corners takes about 2.2 core-minutes.
+The four kit twins take about 7 core-minutes, because maj3_1, or3_1 and a21o_1 have three inputs each and their ss decks run long.
 The routed block is bound by the flow's serial steps and takes about the same time on both.
-The tests are dominated by the 1 ps accuracy run, the block flow tests and the fault copies of tests/faults.test, which run two at a time.
-The eight fault entries take 36 s of signoff's time on eight cores and 62 s on two, the n-tap routed entry included.
-A whole run on two cores takes under 8 minutes, well inside the 60 minutes allowed.
+The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulation of tests/ratios.test.
+A whole run on two cores takes under 12 minutes, well inside the 60 minutes allowed.

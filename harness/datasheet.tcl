@@ -189,10 +189,11 @@ proc datasheet::row {cell cdl lef} {
 
 proc datasheet::rows {} {
     variable rows
+    variable root
     variable kit
     set found {}
     foreach {cell arc twin twin_arc} $rows {
-        lappend found [row $cell [file join $::datasheet::root cells cdl $cell.cdl] [own_lef]]
+        lappend found [row $cell [file join $root cells cdl $cell.cdl] [own_lef]]
         lappend found [row $twin [file join $kit cdl sky130_fd_sc_hd.cdl] [file join $kit lef sky130_fd_sc_hd.lef]]
     }
     return $found
