@@ -102,39 +102,17 @@ proc datasheet::sizes {devices} {
     return [join $words ", "]
 }
 
-# Width and height of a macro in a LEF file, in um.
+# Width and height of a macro in a LEF file, in um. Each file is read once.
 proc datasheet::size {path cell} {
-    set text [files::read $path]
-    set start [string first "MACRO $cell\n" $text]
-    set end [string first "END $cell\n" $text $start]
-    if {$start < 0 || $end < 0} {
-        error "datasheet: $path has no MACRO $cell"
+    variable macros
+    if {![info exists macros($path)]} {
+        set macros($path) [lef::macros $path]
     }
-    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $start $end] -> width height]} {
-        error "datasheet: $path has no SIZE for $cell"
-    }
-    return [list $width $height]
+    set macro [lef::macro $macros($path) $cell]
+    return [list [dict get $macro width] [dict get $macro height]]
 }
 
 # ---- timing and energy ----------------------------------------------------------
-# The one group of a pin's timing or internal_power groups from the related pin
-# that holds the named table, whatever its when condition. A cell that holds
-# the table under two conditions is refused, because the point would be a choice.
-proc datasheet::group_with {pin kind related table} {
-    set found {}
-    foreach group [liberty::children $pin $kind] {
-        set attributes [dict get $group attributes]
-        if {![dict exists $attributes related_pin] || [dict get $attributes related_pin] ne $related} continue
-        if {[llength [liberty::children $group $table]]} {
-            lappend found $group
-        }
-    }
-    if {[llength $found] != 1} {
-        error "pin [dict get $pin name] has [llength $found] $kind groups from $related with a $table table"
-    }
-    return [lindex $found 0]
-}
-
 # Area (um2), rise and fall delay and transition (ps), the sum of rise and fall
 # energy (fJ) and the input capacitance (fF) at the common point.
 proc datasheet::point {path cell arc} {
@@ -154,11 +132,11 @@ proc datasheet::point {path cell arc} {
         capacitance [expr {1000.0 * [liberty::attribute [liberty::pin $group $input] capacitance]}]]
     set energy 0.0
     foreach edge {rise fall} {
-        set timing [group_with $pin timing $input cell_$edge]
+        set timing [liberty::arc_with $pin timing $input cell_$edge]
         dict set figures delay_$edge [expr {1000.0 * [liberty::value $timing cell_$edge $slew $load $templates]}]
-        set timing [group_with $pin timing $input ${edge}_transition]
+        set timing [liberty::arc_with $pin timing $input ${edge}_transition]
         dict set figures slew_$edge [expr {1000.0 * [liberty::value $timing ${edge}_transition $slew $load $templates]}]
-        set power [group_with $pin internal_power $input ${edge}_power]
+        set power [liberty::arc_with $pin internal_power $input ${edge}_power]
         set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $slew $load $templates]}]
     }
     dict set figures energy $energy

@@ -205,6 +205,24 @@ proc liberty::arc {pin kind related {when ""}} {
     return [lindex $found 0]
 }
 
+# The one timing or internal_power group of a pin from the related pin that
+# holds the named table, whatever its when condition. A table held under two
+# conditions is refused, because a single point would then be a choice.
+proc liberty::arc_with {pin kind related table} {
+    set found {}
+    foreach group [children $pin $kind] {
+        set attributes [dict get $group attributes]
+        if {![dict exists $attributes related_pin] || [dict get $attributes related_pin] ne $related} continue
+        if {[llength [children $group $table]]} {
+            lappend found $group
+        }
+    }
+    if {[llength $found] != 1} {
+        error "liberty: pin [dict get $pin name] has [llength $found] $kind groups from $related with a $table table"
+    }
+    return [lindex $found 0]
+}
+
 # Indices of a library's table template, for tables that give none of their own.
 proc liberty::template {text name} {
     set pattern "(lu_table_template|power_lut_template)\\s*\\(\\s*\"?$name\"?\\s*\\)\\s*\\\{\[^\}\]*\\\}"

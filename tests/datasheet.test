@@ -95,11 +95,11 @@ check::case two_conditions_refused {
     set path [file join $check::root tests cases char two_arcs.lib]
     foreach cell {slow_first slow_last} {
         set pin [liberty::pin [liberty::cell $path $cell] Z]
-        if {![catch {datasheet::group_with $pin timing A cell_rise} message]} {
+        if {![catch {liberty::arc_with $pin timing A cell_rise} message]} {
             check::fail "$cell: a rise table under two conditions was taken"
         }
         check::expect {[string match "*2 timing groups*" $message]} "$cell: $message"
-        check::expect {[dict get [datasheet::group_with $pin timing A cell_fall] attributes when] in {B !B}} \
+        check::expect {[dict get [liberty::arc_with $pin timing A cell_fall] attributes when] in {B !B}} \
             "$cell: the one fall table was not found"
     }
 }
