@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
 LIBRARY   := source
-CELLS     := fu_inv_1 fu_tap fu_fill fu_th22_1
+CELLS     := fu_inv_1 fu_tap fu_fill fu_th22_1 fu_th23_1 fu_th33w2_1
 CORNERS   := tt_025C_1v80 ss_100C_1v60
 BUILD     := build
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc

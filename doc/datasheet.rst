@@ -14,6 +14,16 @@ fu_th22_1 is the C-element of NCL.
 Its set network is NMOS A and B in series, its reset network is PMOS A and B in series, the hold-1 network is an NMOS gated by Z in series with NMOS A and B in parallel, and the hold-0 network is a PMOS gated by Z in series with PMOS A and B in parallel.
 Z therefore rises when A and B are both high, falls when both are low, and holds in the two mixed states.
 
+fu_th23_1 sets Z when any two of A, B and C are high and resets it when all three are low.
+With the hold networks folded in, ZN is pulled low when any two of A, B, C and Z are high, and high when at most one of them is.
+The NMOS network is A and B in parallel, in series with C and Z in parallel, beside the series pairs A-B and C-Z.
+The PMOS network is the series pair A-B in series with C and Z in parallel, beside the series pair C-Z in series with A and B in parallel, so the reset path (A, B and C low) is a stack of three whatever Z is.
+The hold networks thus share devices with the set and reset networks, and the gate needs 16 network devices and an inverter, 18 in all, where four separate networks need 20.
+
+fu_th33w2_1 counts A twice, so it sets Z when A and either B or C are high, and resets it when all three are low.
+ZN is pulled low by A(B + C) + Z(A + B + C), which is drawn as B and C in parallel, in series with A and Z in parallel, beside the series pair A-Z.
+The PMOS network is the series pair A-Z beside the series pair B-C in series with A and Z in parallel, which gives 12 network devices and 14 with the inverter.
+
 2 Row template
 ==============
 
@@ -21,7 +31,7 @@ Every cell follows the template below, which tech/source.tcl holds and every scr
 The values are in um, with y measured from the centre of the bottom rail.
 Magic grows the implants only around diffusion, so each cell sets MASKHINTS_NSDM, MASKHINTS_PSDM and MASKHINTS_HVTP to the full-width rows.
 fu_tap has split implant rows instead, so that its n-tap lies under nsdm alone and its p-tap under psdm alone.
-fu_th22_1 also carries a full-width npc hint (MASKHINTS_NPC, y 0.975 to 1.345), because its poly contact sits near the cell edge and its npc must merge with that of kit neighbours to meet npc.2.
+The threshold gates also carry a full-width npc hint (MASKHINTS_NPC, y 0.975 to 1.345), because their poly contacts sit near the cell edge and their npc must merge with that of kit neighbours to meet npc.2.
 
 .. include:: tables/template.rst
 
@@ -30,9 +40,17 @@ fu_th22_1 also carries a full-width npc hint (MASKHINTS_NPC, y 0.975 to 1.345), 
 
 The table below gives the outline and devices of each cell beside the kit cell nearest to it.
 fu_th22_1 is compared with sky130_fd_sc_hd__maj3_1, which is a C-element when its output is fed back to one input.
+The kit has no threshold gate of three inputs, so fu_th23_1 is compared with the circuit Z = maj3(A, B, C) | Z & or3(A, B, C), which is sky130_fd_sc_hd__maj3_1 and or3_1 feeding a21o_1 (A1 = Z, A2 from or3_1, B1 from maj3_1).
+fu_th33w2_1 is compared with the same circuit with sky130_fd_sc_hd__o21a_1 in place of maj3_1, because o21a_1 (X = (A1 | A2) & B1, with B1 = A) is the kit's single cell for the set function A(B + C), so the two twins differ only in their set cell, as the two furow cells differ only in their set network.
+The rows of these twins sum the sizes and devices of their three cells.
 Sizes come from lib/source/furow_source.lef and the kit's LEF, and devices from the hand-written CDL and the kit's CDL.
 
 .. include:: tables/cells.rst
+
+The three threshold gates are drawn with the NMOS contacts low and the PMOS contacts high, which leaves three li1 lanes across the cell: one over the top of the NMOS, one for the poly contacts and the pins, and one over the foot of the PMOS.
+fu_th33w2_1 (12 sites) routes its inner nets in these lanes and joins the far ends of Z and ZN in met1.
+fu_th23_1 (17 sites) needs more: every input drives two columns that no common order of the NMOS and PMOS rows can place side by side, so the inputs B and C, the fed-back Z and one link of ZN run in four met1 wires at heights away from the pins' track crossings, and the input A is the one pair of adjacent columns.
+Both cells reach the published transistor counts, 18 and 14.
 
 fu_tap has the ports VGND and VPWR only, as the kit's tapvpwrvgnd_1.
 Its n-tap ties the nwell to VPWR and its p-tap ties the substrate to VGND through li1 and the rails.
@@ -54,19 +72,31 @@ The ratio row gives the furow figure over the twin's.
 The table was written by `make datasheet` from the Liberty of commit 0c1cece, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
 The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
 
-The arcs are A to Y for the inverters, A to X for maj3_1, and A to Z for fu_th22_1 (rise under when B and fall under when !B).
-The maj3_1 twin carries its arcs under the side states in which A switches X (B and C differ), and each table holds the slower of the two.
+The arcs are A to Y for the inverters and A to Z for the furow gates, with the rise table under the side states in which A raises Z (B for fu_th22_1, B and C unequal for fu_th23_1, B or C for fu_th33w2_1) and the fall table under B and C low.
+Where several side states switch Z, the table holds the slowest of them, and the kit twins' tables are built the same way.
+A twin of several cells is followed stage by stage along the path on which its output moves, each stage taking the transition of the one before it and driving the input capacitance of the next, and the last stage driving the common load.
+The fed-back twins (maj3_1 for fu_th22_1, a21o_1 for the others) also drive their own feedback pin (C of maj3_1, A1 of a21o_1), so that pin's capacitance is added to their load.
+The TH23 twin rises along maj3_1 (A to X) and then a21o_1 (B1 to X), and falls along or3_1 (A to X) and then a21o_1 (A2 to X), because Z falls when the last input falls and only or3_1 moves then.
+The TH33W2 twin rises along o21a_1 (B1 to X) and then a21o_1, and falls along or3_1 and a21o_1 in the same way.
+The transition is that of the last stage.
 Delays are taken at 50% of the supply and transitions from 20% to 80%.
 Energy is the sum of the rise and fall internal energies, each the supply charge times VDD less the load's CV^2 on a rising output, so it does not depend on how a library splits the load's energy between the edges.
-Input capacitance is the Liberty capacitance of pin A, the mean of its rise and fall input charge over the swing.
-Area is the Liberty area, which is the cell outline.
+For a twin of several cells it covers one rise and one fall of every cell: the stages on the path at their chained points, the cells off the path at the common transition, and once the charge of the inner nets and the feedback pin, which Liberty leaves to the driving cell's load.
+Input capacitance is the Liberty capacitance of pin A, summed over the twin's cells that A drives (maj3_1 A and or3_1 A, or o21a_1 B1 and or3_1 A).
+Area is the Liberty area, which is the cell outline, summed over a twin's cells.
 
 .. include:: tables/timing.rst
 
 fu_inv_1 has the kit's device sizes and lies within 2% of its twin in delay and transition, so its layout costs 0.7 ps of rise delay at this point.
 It draws 5% more energy, and its extracted netlist shows why: drain areas of 0.192 and 0.295 um2 against the twin's 0.169 and 0.260, and 0.43 fF of wiring on Y against 0.39 fF.
-fu_th22_1 matches maj3_1 in rise delay and falls in 0.53 of its time, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS.
-It costs 1.12 times the area, and each input drives four gates of the set, reset and hold networks (two NMOS of 0.60 um and two PMOS of 1.0 um, against four devices of 0.42 um in maj3_1), which gives 1.56 times the input capacitance and 1.40 times the energy.
+
+fu_th22_1 rises in 0.83 and falls in 0.50 of the time of maj3_1 with its output fed back, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS, and because maj3_1 also drives its own input C.
+It costs 1.12 times the area and draws the same energy, while each input drives four gates of the set, reset and hold networks (two NMOS of 0.60 um and two PMOS of 1.0 um, against four devices of 0.42 um in maj3_1), which gives 1.56 times the input capacitance.
+
+fu_th23_1 takes 0.89 of the area of its three-cell twin, 0.62 of its energy and 0.90 of its input capacitance, and falls in 0.59 of its time, since the twin's fall passes two cells and the slow or3_1.
+It rises 7% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
+fu_th33w2_1 compares with its twin in the same way, at 0.71 of its area, 0.55 of its energy and 0.51 of its fall delay, and 1.14 times its rise delay.
+
 The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test).
 
 5 Characterisation
@@ -87,42 +117,63 @@ Transients use gear integration with reltol 1e-3, a maximum step of one twentiet
 The last two options are needed because with ngspice's defaults the step grows across a fast output edge and puts the 20% to 80% transition several ps away from a 1 ps run.
 The test accuracy_1ps of tests/char.test holds the adaptive run at grid point (3, 3) of fu_th22_1 pin A within a fifth of the arcs allowance (5% or 2 ps, whichever is larger) of a fixed 1 ps run, for a rise and a fall of Z.
 
-Each arc of fu_th22_1 carries the side state in which its input edge switches Z in a `when` condition, so the A to Z arc has a rise table under when B and a fall table under when !B.
+Each arc of a threshold gate carries the side states in which its input edge switches Z in a `when` condition, so the A to Z arc of fu_th22_1 has a rise table under when B and a fall table under when !B.
+A rising input of fu_th23_1 raises Z in two side states (the other two inputs unequal), and the table holds the slower of the two runs, as it does for the three side states in which A raises Z in fu_th33w2_1.
 Pin capacitance is the input charge over the swing, leakage is given for every input state and stored state, and internal energy is the supply charge times VDD, less the load's CV^2 on a rising output.
 
 Every slot of a deck lasts 2 ns plus six time constants of the load through 25 kohm, so that the slowest output seen at ss_100C_1v60 (sky130_fd_sc_hd__maj3_1, whose output falls 0.57 ns after the fastest input edge at the lightest load) settles within 1% of its rail before the next edge.
 
-The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1 and a21o_1 are characterised with the same decks at both corners, from state tables of their own in cells/twins, into build/lib/kit/, which is not committed.
+The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1 are characterised with the same decks at both corners, from state tables of their own in cells/twins, into build/lib/kit/, which is not committed.
 `signoff run signoff/kit.toml` judges them in every run of .ci/run.
-Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 9.0% from them, within the 10% allowed.
-At ss_100C_1v60 they lie a median 10.1% from the kit's tables (inv_1 falls 21% faster than its table), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
-These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty that `make twins` writes at commit 0c1cece.
+Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 8.32% from them, within the 10% allowed.
+At ss_100C_1v60 they lie a median 10.44% from the kit's tables (inv_1 is furthest, at 19%), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
+These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty that `make twins` writes at commit ISSUE8.
 
-The own bench char/benches/th22_sequences.sp drives fu_th22_1 through all twelve input edges of its six reachable states in one ngspice session per corner, the partial-NULL hold (11 to 10 and 11 to 01 with Z held high) included.
-signoff's spec check runs it on the extracted netlist at both corners and holds the row th22_sequence_errors (samples of Z more than 10% of the supply from the state table) to zero.
+Each threshold gate has an own bench that drives it through every input edge of every reachable state in one ngspice session per corner, the partial-NULL holds included, and samples Z 0.1 ns before each 2 ns step ends.
+signoff's spec check runs the three benches below on the extracted netlists at both corners, and holds each bench's count of samples of Z more than 10% of the supply from the state table to zero.
+
+===================================  ===========  ======  =====  =====
+Bench                                Cell         States  Edges  Steps
+===================================  ===========  ======  =====  =====
+char/benches/th22_sequences.sp       fu_th22_1    6       12     16
+char/benches/th23_sequences.sp       fu_th23_1    11      33     46
+char/benches/th33w2_sequences.sp     fu_th33w2_1  12      36     47
+===================================  ===========  ======  =====  =====
 
 6 Routed block
 ==============
 
-The block block/source/every.v is a two-stage NCL join pipeline of dataless signals (DATA is 1 and NULL is 0).
-Four inputs pass a register stage of fu_th22_1 gates, are joined in pairs by fu_th22_1 gates that also form the first completion tree, and leave through a second register stage.
-Each stage's completion is inverted by fu_inv_1 into its acknowledge.
-The signals are 1-of-1 rather than dual-rail, because detecting a dual-rail code needs an OR (fu_th12_1), which is not drawn yet.
-The testbench block/source/every_tb.v applies DATA and NULL in all 24 arrival orders of the inputs and checks outputs and acknowledges.
+The block block/source/every.v is two bits of a dual-rail NCL ripple-carry chain between two register stages, and uses every row cell of the library.
+The operands a0, b0, a1 and b1 and the carry-in ci pass an input register of fu_th22_1 gates, one for each rail, gated by the acknowledge of the output stage.
+Each carry rail is a fu_th23_1 of the three rails of the same sense, so c1 is the majority of a0, b0 and ci, and c2 the majority of a1, b1 and c1.
+The carries pass an output register of fu_th22_1 gates gated by the receiver's request ki.
+
+A dual-rail pair is complete when either rail is high, and the library has no OR (fu_th12_1) yet.
+Each pair is therefore detected by a fu_th33w2_1 whose weighted input A is the request that gates the pair's register, and whose inputs B and C are the two rails.
+The request rises before either rail can and falls before both rails return, so the gate is high exactly while the pair holds DATA.
+The detections are joined by fu_th22_1 trees and inverted by fu_inv_1 into the acknowledges ko and, inside the block, the acknowledge of the output stage.
+
+The carries are not input-complete, because a carry is set by two operands without the third.
+The acknowledge to the input register therefore waits for the input completion as well as the output one, so that a late operand is never refused by a register that has already been released.
+The testbench block/source/every_tb.v applies all 32 operand patterns as DATA waves, each followed by a NULL wave, with the five pairs arriving one at a time in a rotating order.
+It checks both carries against the majority functions, that no output pair has both rails high, that ko stays put until the last pair has changed, and that a stalled receiver holds the next DATA wave unacknowledged.
+Icarus Verilog runs it on the cells' Verilog models in every run of the tests (tests/block.test), with five netlists that each plant one fault (a detection that sees one rail, a completion tree that misses the carry-in, a release on the output completion alone, a wrong carry and a missing acknowledge) and must fail.
 
 OpenROAD-flow-scripts places and routes the block on a platform that `make` writes from sky130hd under build/platform/source, with fu_tap as the tap cell, fu_fill as the filler, OR_SEED 7 and a core utilisation of 50%.
 Synthesis only copies the structural netlist, and the repair steps that would need a buffer cell are switched off, because the library has no buffer yet.
 The flow's tapcell command placed no tap on rows as short as these, so the platform's tap script places fu_tap at both ends of each row and at most 15 um apart.
 The instance counts of the routed block are below (build/block/source/cells.txt of the same run as the budgets in section 7).
 
-==========  =========
-Cell        Instances
-==========  =========
-fu_th22_1   10
-fu_inv_1    2
-fu_tap      15
-fu_fill     54
-==========  =========
+============  =========
+Cell          Instances
+============  =========
+fu_th22_1     20
+fu_th23_1     4
+fu_th33w2_1   7
+fu_inv_1      2
+fu_tap        30
+fu_fill       252
+============  =========
 
 7 Budgets
 =========

@@ -17,13 +17,37 @@ namespace eval datasheet {
     variable slew    0.0531329
     variable load    0.0035653
 
-    # Cell, its arc (input, output), kit twin and the twin's arc
+    # Each cell with its arc (input, output) and its kit twin. A twin is one
+    # or more kit cells: drives gives the pins that the cell's input drives,
+    # loads the pin that each inner output drives, feedback the pin that the
+    # output feeds back to, and rise and fall the stages, as cell and input
+    # pin, along which the output rises and falls.
     variable rows {
-        fu_inv_1  {A Y}         sky130_fd_sc_hd__inv_1          {A Y}
-        fu_th22_1 {A Z}         sky130_fd_sc_hd__maj3_1         {A X}
-        fu_tap    {}            sky130_fd_sc_hd__tapvpwrvgnd_1  {}
-        fu_fill   {}            sky130_fd_sc_hd__fill_1         {}
+        fu_inv_1    {A Y} {drives {inv_1 A}  rise {inv_1 A}  fall {inv_1 A}}
+        fu_th22_1   {A Z} {
+            drives   {maj3_1 A}
+            feedback {maj3_1 C}
+            rise     {maj3_1 A}
+            fall     {maj3_1 A}
+        }
+        fu_th23_1   {A Z} {
+            drives   {maj3_1 A  or3_1 A}
+            loads    {maj3_1 {a21o_1 B1}  or3_1 {a21o_1 A2}}
+            feedback {a21o_1 A1}
+            rise     {maj3_1 A  a21o_1 B1}
+            fall     {or3_1 A  a21o_1 A2}
+        }
+        fu_th33w2_1 {A Z} {
+            drives   {o21a_1 B1  or3_1 A}
+            loads    {o21a_1 {a21o_1 B1}  or3_1 {a21o_1 A2}}
+            feedback {a21o_1 A1}
+            rise     {o21a_1 B1  a21o_1 B1}
+            fall     {or3_1 A  a21o_1 A2}
+        }
+        fu_tap      {}    {drives {tapvpwrvgnd_1 {}}}
+        fu_fill     {}    {drives {fill_1 {}}}
     }
+    variable prefix sky130_fd_sc_hd__
 }
 
 # ---- sources ------------------------------------------------------------------
@@ -113,6 +137,16 @@ proc datasheet::size {path cell} {
 }
 
 # ---- timing and energy ----------------------------------------------------------
+proc datasheet::templates {text} {
+    set found [dict create]
+    foreach name {delay_7x7 energy_7x7} {
+        if {![catch {liberty::template $text $name} template]} {
+            dict set found $name $template
+        }
+    }
+    return $found
+}
+
 # Area (um2), rise and fall delay and transition (ps), the sum of rise and fall
 # energy (fJ) and the input capacitance (fF) at the common point.
 proc datasheet::point {path cell arc} {
@@ -120,12 +154,7 @@ proc datasheet::point {path cell arc} {
     variable load
     lassign $arc input output
     set text [files::read $path]
-    set templates [dict create]
-    foreach name {delay_7x7 energy_7x7} {
-        if {![catch {liberty::template $text $name} found]} {
-            dict set templates $name $found
-        }
-    }
+    set templates [templates $text]
     set group [lindex [liberty::parse [liberty::cell_text $text $cell]] 0]
     set pin [liberty::pin $group $output]
     set figures [dict create area [liberty::attribute $group area] \
@@ -138,6 +167,129 @@ proc datasheet::point {path cell arc} {
         dict set figures slew_$edge [expr {1000.0 * [liberty::value $timing ${edge}_transition $slew $load $templates]}]
         set power [liberty::arc_with $pin internal_power $input ${edge}_power]
         set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $slew $load $templates]}]
+    }
+    dict set figures energy $energy
+    return $figures
+}
+
+# ---- kit twins --------------------------------------------------------------------
+# Kit cells of a twin, in the order that they are first named.
+proc datasheet::twin_cells {twin} {
+    set cells {}
+    foreach key {drives feedback rise fall} {
+        if {[dict exists $twin $key]} {
+            foreach {cell pin} [dict get $twin $key] {
+                if {$cell ni $cells} {
+                    lappend cells $cell
+                }
+            }
+        }
+    }
+    return $cells
+}
+
+proc datasheet::twin_name {twin} {
+    variable prefix
+    return $prefix[join [twin_cells $twin] " + "]
+}
+
+# The one output pin of a cell group.
+proc datasheet::output_pin {group} {
+    set found {}
+    foreach pin [liberty::children $group pin] {
+        if {[liberty::attribute $pin direction] eq "output"} {
+            lappend found [dict get $pin name]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "cell [dict get $group name] has [llength $found] output pins"
+    }
+    return [lindex $found 0]
+}
+
+# The twin's figures, as the point figures of one cell. Each path is followed
+# stage by stage, so every stage sees the transition of the stage before it
+# and the input capacitance of the pin it drives, and the last stage the
+# common load and the pin that the output feeds back to. The twins' stages do
+# not invert, so an edge keeps its sense.
+# A cell off a path switches on that edge as well, driven by the input, and
+# adds its energy at the common transition. The energy of charging the inner
+# nets and the feedback pin, which Liberty leaves to the driving cell's load,
+# is added once, so the sum covers one rise and one fall of every net of the
+# twin.
+proc datasheet::twin_point {path twin} {
+    variable slew
+    variable load
+    variable prefix
+    set text [files::read $path]
+    set templates [templates $text]
+    if {![regexp {nom_voltage\s*:\s*([0-9.]+)} $text -> supply]} {
+        error "$path gives no nom_voltage"
+    }
+
+    foreach cell [twin_cells $twin] {
+        set groups($cell) [lindex [liberty::parse [liberty::cell_text $text $prefix$cell]] 0]
+    }
+    set loads [expr {[dict exists $twin loads] ? [dict get $twin loads] : {}}]
+
+    # Capacitance (pF) of one input pin of the twin
+    set pin_load [list apply {{group pin} {
+        return [liberty::attribute [liberty::pin $group $pin] capacitance]
+    }}]
+
+    set area 0.0
+    foreach cell [twin_cells $twin] {
+        set area [expr {$area + [liberty::attribute $groups($cell) area]}]
+    }
+    set capacitance 0.0
+    foreach {cell pin} [dict get $twin drives] {
+        set capacitance [expr {$capacitance + [{*}$pin_load $groups($cell) $pin]}]
+    }
+    set inner 0.0
+    dict for {cell target} $loads {
+        set inner [expr {$inner + [{*}$pin_load $groups([lindex $target 0]) [lindex $target 1]]}]
+    }
+    set feedback 0.0
+    if {[dict exists $twin feedback]} {
+        lassign [dict get $twin feedback] cell pin
+        set feedback [{*}$pin_load $groups($cell) $pin]
+    }
+    set inner [expr {$inner + $feedback}]
+    set figures [dict create area $area capacitance [expr {1000.0 * $capacitance}]]
+    set energy [expr {1000.0 * $inner * $supply * $supply}]
+
+    foreach edge {rise fall} {
+        set stages [dict get $twin $edge]
+        set input_slew $slew
+        set delay 0.0
+        set on_path {}
+        for {set index 0} {$index < [llength $stages]} {incr index 2} {
+            lassign [lrange $stages $index $index+1] cell input
+            set next [lrange $stages $index+2 $index+3]
+            set stage_load [expr {[llength $next] ? [{*}$pin_load $groups([lindex $next 0]) [lindex $next 1]] : $load + $feedback}]
+            set pin [liberty::pin $groups($cell) [output_pin $groups($cell)]]
+            set timing [liberty::arc_with $pin timing $input cell_$edge]
+            set delay [expr {$delay + [liberty::value $timing cell_$edge $input_slew $stage_load $templates]}]
+            set power [liberty::arc_with $pin internal_power $input ${edge}_power]
+            set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $input_slew $stage_load $templates]}]
+            set timing [liberty::arc_with $pin timing $input ${edge}_transition]
+            set input_slew [liberty::value $timing ${edge}_transition $input_slew $stage_load $templates]
+            lappend on_path $cell
+        }
+        dict set figures delay_$edge [expr {1000.0 * $delay}]
+        dict set figures slew_$edge [expr {1000.0 * $input_slew}]
+
+        foreach {cell input} [dict get $twin drives] {
+            if {$cell in $on_path} continue
+            if {![dict exists $loads $cell]} {
+                error "twin cell $cell is on no $edge path and drives no listed pin"
+            }
+            set target [dict get $loads $cell]
+            set stage_load [{*}$pin_load $groups([lindex $target 0]) [lindex $target 1]]
+            set pin [liberty::pin $groups($cell) [output_pin $groups($cell)]]
+            set power [liberty::arc_with $pin internal_power $input ${edge}_power]
+            set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $slew $stage_load $templates]}]
+        }
     }
     dict set figures energy $energy
     return $figures
@@ -162,19 +314,40 @@ proc datasheet::row {cell cdl lef} {
     set devices [devices $cdl $cell]
     return [dict create cell $cell width $width height $height \
         sites [expr {round($width / $template::site_width)}] \
-        area [expr {$width * $height}] transistors [llength $devices] sizes [sizes $devices]]
+        area [expr {$width * $height}] transistors [llength $devices] devices $devices \
+        sizes [sizes $devices]]
 }
 
 proc datasheet::rows {} {
     variable rows
     variable root
     variable kit
+    variable prefix
+    set cdl [file join $kit cdl sky130_fd_sc_hd.cdl]
+    set lef [file join $kit lef sky130_fd_sc_hd.lef]
     set found {}
-    foreach {cell arc twin twin_arc} $rows {
+    foreach {cell arc twin} $rows {
         lappend found [row $cell [file join $root cells cdl $cell.cdl] [own_lef]]
-        lappend found [row $twin [file join $kit cdl sky130_fd_sc_hd.cdl] [file join $kit lef sky130_fd_sc_hd.lef]]
+        set parts [lmap part [twin_cells $twin] {row $prefix$part $cdl $lef}]
+        lappend found [combined [twin_name $twin] $parts]
     }
     return $found
+}
+
+# One row for the cells of a twin side by side in a row.
+proc datasheet::combined {name parts} {
+    set width 0.0
+    set transistors 0
+    set devices {}
+    foreach part $parts {
+        set width [expr {$width + [dict get $part width]}]
+        incr transistors [dict get $part transistors]
+        lappend devices {*}[dict get $part devices]
+    }
+    set height [dict get [lindex $parts 0] height]
+    return [dict create cell $name width $width height $height \
+        sites [expr {round($width / $template::site_width)}] area [expr {$width * $height}] \
+        transistors $transistors devices $devices sizes [sizes $devices]]
 }
 
 # Four lines for each logic cell: the cell, its twin from this build, their
@@ -182,12 +355,13 @@ proc datasheet::rows {} {
 proc datasheet::comparisons {} {
     variable rows
     set found {}
-    foreach {cell arc twin twin_arc} $rows {
+    foreach {cell arc twin} $rows {
         if {[llength $arc] == 0} continue
         set own [point [own_liberty] $cell $arc]
-        set same [point [twin_liberty] $twin $twin_arc]
-        lappend found [list $cell "furow" $own] [list $twin "this build" $same] \
-            [list "" "ratio" [ratios $own $same]] [list $twin "kit Liberty" [point [kit_liberty] $twin $twin_arc]]
+        set same [twin_point [twin_liberty] $twin]
+        set name [twin_name $twin]
+        lappend found [list $cell "furow" $own] [list $name "this build" $same] \
+            [list "" "ratio" [ratios $own $same]] [list $name "kit Liberty" [twin_point [kit_liberty] $twin]]
     }
     return $found
 }
@@ -253,7 +427,7 @@ proc datasheet::timing_table {comparisons} {
 proc datasheet::pin_table {} {
     variable rows
     set cells {}
-    foreach {cell arc twin twin_arc} $rows {
+    foreach {cell arc twin} $rows {
         lappend cells $cell
     }
     set lines {}

@@ -32,8 +32,8 @@ check::case bench_passes {
     check::expect {[regexp -line {^PASS$} $output]} "no PASS line"
     check::expect {[regexp {every_tb: (\d+) waves, (\d+) checks, 0 failed} $output -> waves checks]} \
         "no summary line"
-    check::expect {$waves == 26} "$waves waves, expected 26"
-    check::expect {$checks >= 200} "only $checks checks"
+    check::expect {$waves == 34} "$waves waves, expected 34"
+    check::expect {$checks >= 400} "only $checks checks"
 }
 
 # ==============================================================================
@@ -41,28 +41,60 @@ check::case bench_passes {
 # ==============================================================================
 check::case wrong_expectation_fails {
     set bench [patched block/source/every_tb.v every_tb.v \
-        {check(ko === 1'b1 && ab === 1'b0 && cd === 1'b0, "the cleared pipeline holds NULL");} \
-        {check(ko === 1'b0 && ab === 1'b0 && cd === 1'b0, "the cleared pipeline holds NULL");} \
-        "the cleared pipeline is expected to hold ko low"]
+        {check(ko === 1'b1 && c1_t === 1'b0} \
+        {check(ko === 1'b0 && c1_t === 1'b0} \
+        "the cleared chain is expected to hold ko low"]
     lassign [simulate BLOCK_BENCH=$bench] code output
     check::expect {$code != 0} "the bench passed"
     check::expect {[regexp -line {^FAIL$} $output]} "no FAIL line"
-    check::expect {[regexp {the cleared pipeline holds NULL} $output]} "the failed check is not named"
+    check::expect {[regexp {the cleared chain holds NULL} $output]} "the failed check is not named"
 }
 
 check::case early_acknowledge_fails {
     set netlist [patched block/source/every.v every.v \
-        {.A(ab_join), .B(cd_join), .Z(first_done)} \
-        {.A(ab_join), .B(ab_join), .Z(first_done)} \
-        "the first completion ignores the cd join"]
+        {.A(operands_done), .B(ci_done)} \
+        {.A(operands_done), .B(operands_done)} \
+        "the input completion ignores the carry-in"]
     lassign [simulate BLOCK_NETLIST=$netlist] code output
     check::expect {$code != 0} "the bench passed"
-    check::expect {[regexp {ko stays 1 with 3 of 4 inputs DATA} $output]} "the early acknowledge is not reported"
+    check::expect {[regexp {ko stays 1 with 4 of 5 pairs DATA} $output]} "the early acknowledge is not reported"
+}
+
+check::case one_rail_detection_fails {
+    set netlist [patched block/source/every.v every.v \
+        {.B(ci_held_t), .C(ci_held_f)} \
+        {.B(ci_held_t), .C(ci_held_t)} \
+        "the carry-in detection sees only its true rail"]
+    lassign [simulate BLOCK_NETLIST=$netlist] code output
+    check::expect {$code != 0} "the bench passed"
+    check::expect {[regexp {ko acknowledges the DATA wave} $output]} "the missing acknowledge is not reported"
+}
+
+# The carries are not input-complete, so an output stage that releases the
+# input register on its own completion refuses a late operand and stalls.
+check::case release_without_input_completion_fails {
+    set netlist [patched block/source/every.v every.v \
+        {.A(second_done), .B(first_done)} \
+        {.A(second_done), .B(second_done)} \
+        "the input register is released on the output completion alone"]
+    lassign [simulate BLOCK_NETLIST=$netlist] code output
+    check::expect {$code != 0} "the bench passed"
+    check::expect {[regexp -line {^FAIL$} $output]} "no FAIL line"
+}
+
+check::case wrong_carry_fails {
+    set netlist [patched block/source/every.v every.v \
+        {.A(a1_held_t), .B(b1_held_t), .C(carry1_t)} \
+        {.A(a1_held_t), .B(b1_held_t), .C(ci_held_t)} \
+        "the second carry takes the carry-in in place of the first carry"]
+    lassign [simulate BLOCK_NETLIST=$netlist] code output
+    check::expect {$code != 0} "the bench passed"
+    check::expect {[regexp {c2 is [01] for pattern} $output]} "the wrong carry is not reported"
 }
 
 check::case missing_acknowledge_times_out {
     set netlist [patched block/source/every.v every.v \
-        {fu_inv_1  ack_first  (.A(first_done), .Y(ko));} {} \
+        {fu_inv_1  ack_first     (.A(first_done), .Y(ko));} {} \
         "ko is left undriven"]
     lassign [simulate BLOCK_NETLIST=$netlist] code output
     check::expect {$code != 0} "the bench passed"

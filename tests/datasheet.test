@@ -52,6 +52,58 @@ check::case kit_maj3_between_loads {
     check::near [dict get $figures delay_fall] 349.6644 0.01 "maj3_1 fall delay (ps)"
 }
 
+# ---- twins of several cells ---------------------------------------------------------
+# The TH23 twin rises along maj3_1 (A to X) and then a21o_1 (B1 to X), from the
+# kit's tt Liberty. maj3_1 drives a21o_1 B1 (0.00242 pF), between the loads
+# 0.00130167 and 0.00338867, a share of 0.535855, at the transition of row 3:
+#   cell_rise       0.1352260 + 0.535855 x 0.0177175 = 0.1447200 ns
+#   rise_transition 0.0375383 + 0.535855 x 0.0184215 = 0.0474096 ns
+# a21o_1 then sees 0.0474096 ns, a share of 0.809746 between 0.0230506 and
+# 0.0531329, and the load 0.0035653 + 0.002392 (its own A1) = 0.0059573 pF, a
+# share of 0.410706 between 0.0035412 and 0.0094240:
+#   row 2  0.0724903 + 0.410706 x 0.0347481 = 0.0867616
+#   row 3  0.0830191 + 0.410706 x 0.0348107 = 0.0973161
+#   cell_rise 0.0867616 + 0.809746 x 0.0105545 = 0.0953081 ns
+# The sum is 0.2400281 ns.
+check::case kit_th23_twin_rise {
+    set twin [lindex $datasheet::rows [expr {[lsearch -exact $datasheet::rows fu_th23_1] + 2}]]
+    set figures [datasheet::twin_point $kit_lib $twin]
+    check::near [dict get $figures delay_rise] 240.028 0.01 "maj3_1 then a21o_1 rise delay (ps)"
+    check::near [dict get $figures area] [expr {(3.68 + 2.30 + 2.76) * 2.72}] 1e-6 "summed area (um2)"
+    check::near [dict get $figures capacitance] [expr {2.745 + 1.570}] 0.01 "maj3_1 A and or3_1 A (fF)"
+}
+
+# The TH22 twin is maj3_1 with X fed back to C (0.003052 pF), so A to X sees
+# 0.0035653 + 0.003052 = 0.0066173 pF, a share of 0.594240 between 0.00338867
+# and 0.00882184 at the transition of row 3:
+#   rise_power 0.0170051 + 0.594240 x 0.0089762 =  0.0223391 pJ
+#   fall_power 0.0095302 - 0.594240 x 0.0075561 =  0.0050401 pJ
+# The fed-back pin is charged once, 0.003052 x 1.8 x 1.8 = 0.0098885 pJ, so
+# the energy is 37.2677 fJ.
+check::case kit_th22_twin_energy {
+    set twin [lindex $datasheet::rows [expr {[lsearch -exact $datasheet::rows fu_th22_1] + 2}]]
+    set figures [datasheet::twin_point $kit_lib $twin]
+    check::near [dict get $figures energy] 37.2677 0.001 "maj3_1 with feedback, rise plus fall energy (fJ)"
+}
+
+check::case twin_cell_off_every_path_fails {
+    set twin {drives {maj3_1 A or3_1 A} rise {maj3_1 A} fall {maj3_1 A}}
+    if {![catch {datasheet::twin_point $kit_lib $twin} message]} {
+        check::fail "or3_1, on no path and driving no pin, was left out"
+    }
+    check::expect {[string match "*or3_1*" $message]} "$message"
+}
+
+check::case twin_without_supply_fails {
+    set text [files::read $kit_lib]
+    regsub {nom_voltage\s*:\s*[0-9.]+\s*;} $text "" text
+    files::write [file join $folder no_supply.lib] $text
+    set twin [lindex $datasheet::rows [expr {[lsearch -exact $datasheet::rows fu_th22_1] + 2}]]
+    if {![catch {datasheet::twin_point [file join $folder no_supply.lib] $twin}]} {
+        check::fail "a Liberty with no nom_voltage gave twin figures"
+    }
+}
+
 # ---- table reading -----------------------------------------------------------------
 check::case point_outside_index_fails {
     set group [liberty::cell $kit_lib sky130_fd_sc_hd__inv_1]

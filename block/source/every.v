@@ -1,49 +1,90 @@
 // =============================================================================
-// every.v : NCL join pipeline built of every row cell
+// every.v : dual-rail NCL carry chain built of every row cell
 // =============================================================================
 
-// Four dataless NCL inputs (a, b, c, d) enter a register stage, are joined in
-// pairs, and leave through a second register stage as the tokens ab and cd.
-// DATA is 1 and NULL is 0 on every signal. Each register is a TH22 gated by the
-// acknowledge of the stage after it, and each stage's completion is a TH22
-// tree inverted by fu_inv_1, so ki and ko are high to request DATA and low to
-// request NULL. The joins double as the first level of the first completion
-// tree. The signals are 1-of-1 rather than dual-rail because detecting a
-// 1-of-2 code needs an OR (TH12), which no drawn cell provides yet.
+// Two bits of a ripple-carry chain between two NCL register stages. The
+// operands a and b and the carry-in ci are dual-rail (_t high for 1, _f high
+// for 0, both low for NULL), and the chain returns both carries c1 and c2.
+// Each carry rail is a TH23 of the three rails of the same sense. Each register
+// rail is a TH22 gated by the acknowledge of the stage after it, so ki and ko
+// are high to request DATA and low to request NULL.
 //
-// The gates have no reset, so the pipeline powers up in an unknown state.
+// A dual-rail pair is complete when either rail is high, which needs an OR.
+// With no TH12 drawn yet, each pair is detected by a TH33W2 whose weighted
+// input is the request that gates the register: that request rises before
+// either rail can and falls before both rails return, so the gate follows
+// exactly the completion of the pair. The detections are joined by TH22 trees
+// and inverted by fu_inv_1 into the acknowledges.
+//
+// A carry can settle before its third operand arrives, so the carries alone
+// are not input-complete. The acknowledge to the input register therefore
+// waits for the input completion as well as the output one, and no operand
+// rail can be refused by a register that has already been released.
+//
+// The gates have no reset, so the chain powers up in an unknown state.
 
 module every (
-    input  a,
-    input  b,
-    input  c,
-    input  d,
+    input  a0_t, a0_f,
+    input  b0_t, b0_f,
+    input  a1_t, a1_f,
+    input  b1_t, b1_f,
+    input  ci_t, ci_f,
     input  ki,
-    output ab,
-    output cd,
+    output c1_t, c1_f,
+    output c2_t, c2_f,
     output ko
 );
 
-    wire a_held, b_held, c_held, d_held;
-    wire ab_join, cd_join;
-    wire first_done, second_done, second_ko;
+    wire a0_held_t, a0_held_f, b0_held_t, b0_held_f;
+    wire a1_held_t, a1_held_f, b1_held_t, b1_held_f;
+    wire ci_held_t, ci_held_f;
+    wire carry1_t, carry1_f, carry2_t, carry2_f;
+    wire a0_done, b0_done, a1_done, b1_done, ci_done;
+    wire bit0_done, bit1_done, operands_done, first_done;
+    wire c1_done, c2_done, second_done, stage_done, second_ko;
 
-    // ---- first stage -------------------------------------------------------
-    fu_th22_1 hold_a (.A(a), .B(second_ko), .Z(a_held));
-    fu_th22_1 hold_b (.A(b), .B(second_ko), .Z(b_held));
-    fu_th22_1 hold_c (.A(c), .B(second_ko), .Z(c_held));
-    fu_th22_1 hold_d (.A(d), .B(second_ko), .Z(d_held));
+    // ---- input register ----------------------------------------------------
+    fu_th22_1 hold_a0_t (.A(a0_t), .B(second_ko), .Z(a0_held_t));
+    fu_th22_1 hold_a0_f (.A(a0_f), .B(second_ko), .Z(a0_held_f));
+    fu_th22_1 hold_b0_t (.A(b0_t), .B(second_ko), .Z(b0_held_t));
+    fu_th22_1 hold_b0_f (.A(b0_f), .B(second_ko), .Z(b0_held_f));
+    fu_th22_1 hold_a1_t (.A(a1_t), .B(second_ko), .Z(a1_held_t));
+    fu_th22_1 hold_a1_f (.A(a1_f), .B(second_ko), .Z(a1_held_f));
+    fu_th22_1 hold_b1_t (.A(b1_t), .B(second_ko), .Z(b1_held_t));
+    fu_th22_1 hold_b1_f (.A(b1_f), .B(second_ko), .Z(b1_held_f));
+    fu_th22_1 hold_ci_t (.A(ci_t), .B(second_ko), .Z(ci_held_t));
+    fu_th22_1 hold_ci_f (.A(ci_f), .B(second_ko), .Z(ci_held_f));
 
-    // ---- joins and first completion ----------------------------------------
-    fu_th22_1 join_ab    (.A(a_held),  .B(b_held),  .Z(ab_join));
-    fu_th22_1 join_cd    (.A(c_held),  .B(d_held),  .Z(cd_join));
-    fu_th22_1 done_first (.A(ab_join), .B(cd_join), .Z(first_done));
-    fu_inv_1  ack_first  (.A(first_done), .Y(ko));
+    // ---- input completion --------------------------------------------------
+    fu_th33w2_1 detect_a0 (.A(second_ko), .B(a0_held_t), .C(a0_held_f), .Z(a0_done));
+    fu_th33w2_1 detect_b0 (.A(second_ko), .B(b0_held_t), .C(b0_held_f), .Z(b0_done));
+    fu_th33w2_1 detect_a1 (.A(second_ko), .B(a1_held_t), .C(a1_held_f), .Z(a1_done));
+    fu_th33w2_1 detect_b1 (.A(second_ko), .B(b1_held_t), .C(b1_held_f), .Z(b1_done));
+    fu_th33w2_1 detect_ci (.A(second_ko), .B(ci_held_t), .C(ci_held_f), .Z(ci_done));
 
-    // ---- second stage ------------------------------------------------------
-    fu_th22_1 hold_ab     (.A(ab_join), .B(ki), .Z(ab));
-    fu_th22_1 hold_cd     (.A(cd_join), .B(ki), .Z(cd));
-    fu_th22_1 done_second (.A(ab),      .B(cd), .Z(second_done));
-    fu_inv_1  ack_second  (.A(second_done), .Y(second_ko));
+    fu_th22_1 join_bit0     (.A(a0_done),   .B(b0_done),   .Z(bit0_done));
+    fu_th22_1 join_bit1     (.A(a1_done),   .B(b1_done),   .Z(bit1_done));
+    fu_th22_1 join_operands (.A(bit0_done), .B(bit1_done), .Z(operands_done));
+    fu_th22_1 join_first    (.A(operands_done), .B(ci_done), .Z(first_done));
+    fu_inv_1  ack_first     (.A(first_done), .Y(ko));
+
+    // ---- carry chain -------------------------------------------------------
+    fu_th23_1 carry1_true  (.A(a0_held_t), .B(b0_held_t), .C(ci_held_t), .Z(carry1_t));
+    fu_th23_1 carry1_false (.A(a0_held_f), .B(b0_held_f), .C(ci_held_f), .Z(carry1_f));
+    fu_th23_1 carry2_true  (.A(a1_held_t), .B(b1_held_t), .C(carry1_t),  .Z(carry2_t));
+    fu_th23_1 carry2_false (.A(a1_held_f), .B(b1_held_f), .C(carry1_f),  .Z(carry2_f));
+
+    // ---- output register ---------------------------------------------------
+    fu_th22_1 hold_c1_t (.A(carry1_t), .B(ki), .Z(c1_t));
+    fu_th22_1 hold_c1_f (.A(carry1_f), .B(ki), .Z(c1_f));
+    fu_th22_1 hold_c2_t (.A(carry2_t), .B(ki), .Z(c2_t));
+    fu_th22_1 hold_c2_f (.A(carry2_f), .B(ki), .Z(c2_f));
+
+    // ---- output completion -------------------------------------------------
+    fu_th33w2_1 detect_c1   (.A(ki), .B(c1_t), .C(c1_f), .Z(c1_done));
+    fu_th33w2_1 detect_c2   (.A(ki), .B(c2_t), .C(c2_f), .Z(c2_done));
+    fu_th22_1   join_second (.A(c1_done), .B(c2_done), .Z(second_done));
+    fu_th22_1   join_stage  (.A(second_done), .B(first_done), .Z(stage_done));
+    fu_inv_1    ack_second  (.A(stage_done), .Y(second_ko));
 
 endmodule

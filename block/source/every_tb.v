@@ -1,34 +1,37 @@
 // =============================================================================
-// every_tb.v : DATA and NULL waves through the every module
+// every_tb.v : DATA and NULL waves through the every carry chain
 // =============================================================================
 
 `timescale 1ns / 1ps
 
 module every_tb;
 
-    localparam integer WAVES   = 24;    // orders of four inputs
-    localparam integer SETTLE  = 5;     // ns between input edges
-    localparam integer TIMEOUT = 200;   // ns allowed for one handshake
-    localparam integer STALL   = 100;   // ns the receiver holds a wave
+    localparam integer PATTERNS = 32;   // values of {ci, b1, a1, b0, a0}
+    localparam integer PAIRS    = 5;
+    localparam integer SETTLE   = 5;    // ns between input edges
+    localparam integer TIMEOUT  = 200;  // ns allowed for one handshake
+    localparam integer STALL    = 100;  // ns the receiver holds a wave
 
-    reg  [3:0] inputs;                  // {d, c, b, a}
-    reg        ki;
-    wire       ab, cd, ko;
+    reg  [PAIRS-1:0] rail_t, rail_f;    // pairs a0, b0, a1, b1, ci
+    reg              ki;
+    wire             c1_t, c1_f, c2_t, c2_f, ko;
 
     integer checks, failures;
-    integer sent, received, ab_rises, cd_rises;
-    integer wave;
+    integer sent, received;
+    integer pattern;
     reg     stall;
+    reg     [PAIRS-1:0] wave_value;     // operands of the wave being sent
 
     every dut (
-        .a  (inputs[0]),
-        .b  (inputs[1]),
-        .c  (inputs[2]),
-        .d  (inputs[3]),
-        .ki (ki),
-        .ab (ab),
-        .cd (cd),
-        .ko (ko)
+        .a0_t (rail_t[0]), .a0_f (rail_f[0]),
+        .b0_t (rail_t[1]), .b0_f (rail_f[1]),
+        .a1_t (rail_t[2]), .a1_f (rail_f[2]),
+        .b1_t (rail_t[3]), .b1_f (rail_f[3]),
+        .ci_t (rail_t[4]), .ci_f (rail_f[4]),
+        .ki   (ki),
+        .c1_t (c1_t), .c1_f (c1_f),
+        .c2_t (c2_t), .c2_f (c2_f),
+        .ko   (ko)
     );
 
     // ---- checking ----------------------------------------------------------
@@ -50,129 +53,151 @@ module every_tb;
         check(ko === level, what);
     endtask
 
-    // ---- input orders ------------------------------------------------------
-    // Input that changes at position step in the k-th of the 24 orders.
-    function automatic integer order(input integer k, input integer step);
-        integer pool[0:3];
-        integer radix[0:3];
-        integer i, j, pick, rest;
-        pool = '{0, 1, 2, 3};
-        radix = '{6, 2, 1, 1};
-        rest = k;
-        for (i = 0; i <= step; i = i + 1) begin
-            pick = rest / radix[i];
-            rest = rest % radix[i];
-            order = pool[pick];
-            for (j = pick; j < 3 - i; j = j + 1)
-                pool[j] = pool[j + 1];
-        end
+    function automatic bit majority(input bit x, input bit y, input bit z);
+        majority = (x & y) | (x & z) | (y & z);
     endfunction
 
-    // Changes the inputs one at a time in the k-th order. The acknowledge must
-    // not move until the last of them has changed.
-    task automatic apply(input integer k, input bit level);
-        integer step;
-        for (step = 0; step < 4; step = step + 1) begin
-            #SETTLE inputs[order(k, step)] = level;
-            if (step == 3 && level)
+    // ---- waves -------------------------------------------------------------
+    // The pairs change one at a time, starting at pair first and going round.
+    // The acknowledge must not move until the last of them has changed.
+    task automatic apply(input integer value, input integer first, input bit data);
+        integer step, pair;
+        for (step = 0; step < PAIRS; step = step + 1) begin
+            pair = (first + step) % PAIRS;
+            if (step == 0 && data) begin
+                wave_value = value;
                 sent = sent + 1;
-            if (step < 3) begin
+            end
+            #SETTLE;
+            if (data) begin
+                rail_t[pair] = value[pair];
+                rail_f[pair] = !value[pair];
+            end else begin
+                rail_t[pair] = 1'b0;
+                rail_f[pair] = 1'b0;
+            end
+            if (step < PAIRS - 1) begin
                 #SETTLE;
-                check(ko === level, $sformatf("ko stays %0b with %0d of 4 inputs %0s",
-                      level, step + 1, level ? "DATA" : "NULL"));
+                check(ko === data, $sformatf("ko stays %0b with %0d of %0d pairs %0s",
+                      data, step + 1, PAIRS, data ? "DATA" : "NULL"));
             end
         end
     endtask
 
-    task automatic send(input integer k, input bit level);
-        apply(k, level);
-        await_ko(!level, $sformatf("ko acknowledges the %0s wave in order %0d",
-                 level ? "DATA" : "NULL", k));
+    task automatic send(input integer value, input integer first, input bit data);
+        apply(value, first, data);
+        await_ko(!data, $sformatf("ko acknowledges the %0s wave of pattern %0d",
+                 data ? "DATA" : "NULL", value));
     endtask
 
     // ---- receiver ----------------------------------------------------------
-    always @(posedge ab) ab_rises = ab_rises + 1;
-    always @(posedge cd) cd_rises = cd_rises + 1;
+    // Each rail pair must hold one-hot DATA or NULL at every change.
+    always @(c1_t or c1_f or c2_t or c2_f) begin
+        if ((c1_t === 1'b1 && c1_f === 1'b1) || (c2_t === 1'b1 && c2_f === 1'b1))
+            check(1'b0, "an output pair has both rails high");
+    end
 
     always begin
-        wait (ab === 1'b1 && cd === 1'b1);
+        bit carry1, carry2;
+        wait ((c1_t === 1'b1 || c1_f === 1'b1) && (c2_t === 1'b1 || c2_f === 1'b1));
         received = received + 1;
         check(received <= sent, "no output wave ahead of the inputs");
+        carry1 = majority(wave_value[0], wave_value[1], wave_value[4]);
+        carry2 = majority(wave_value[2], wave_value[3], carry1);
+        check(c1_t === carry1 && c1_f === !carry1,
+              $sformatf("c1 is %0b for pattern %0d", carry1, wave_value));
+        check(c2_t === carry2 && c2_f === !carry2,
+              $sformatf("c2 is %0b for pattern %0d", carry2, wave_value));
         wait (!stall);
         #SETTLE ki = 1'b0;
-        wait (ab === 1'b0 && cd === 1'b0);
+        wait (c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0);
         #SETTLE ki = 1'b1;
     end
 
     // ---- stimulus ----------------------------------------------------------
     initial begin
         $timeformat(-9, 1, " ns", 0);
-        checks   = 0;
-        failures = 0;
-        sent     = 0;
-        received = 0;
-        ab_rises = 0;
-        cd_rises = 0;
-        stall    = 1'b0;
-        inputs   = 4'b0000;
-        ki       = 1'b0;
+        checks     = 0;
+        failures   = 0;
+        sent       = 0;
+        received   = 0;
+        stall      = 1'b0;
+        wave_value = '0;
+        rail_t     = '0;
+        rail_f     = '0;
+        ki         = 1'b0;
 
-        // The gates have no reset. Every net is held low for one step so that
-        // each TH22 sees both inputs low and clears, as a reset would.
-        force dut.a_held      = 1'b0;
-        force dut.b_held      = 1'b0;
-        force dut.c_held      = 1'b0;
-        force dut.d_held      = 1'b0;
-        force dut.ab_join     = 1'b0;
-        force dut.cd_join     = 1'b0;
-        force dut.first_done  = 1'b0;
-        force dut.second_done = 1'b0;
-        force dut.second_ko   = 1'b0;
-        force dut.ab          = 1'b0;
-        force dut.cd          = 1'b0;
-        force dut.ko          = 1'b0;
+        // The gates have no reset. Every gate output and the inner acknowledge
+        // are held low for one step so that each gate sees its inputs low and
+        // clears, as a reset would.
+        force dut.a0_held_t = 1'b0;  force dut.a0_held_f = 1'b0;
+        force dut.b0_held_t = 1'b0;  force dut.b0_held_f = 1'b0;
+        force dut.a1_held_t = 1'b0;  force dut.a1_held_f = 1'b0;
+        force dut.b1_held_t = 1'b0;  force dut.b1_held_f = 1'b0;
+        force dut.ci_held_t = 1'b0;  force dut.ci_held_f = 1'b0;
+        force dut.carry1_t  = 1'b0;  force dut.carry1_f  = 1'b0;
+        force dut.carry2_t  = 1'b0;  force dut.carry2_f  = 1'b0;
+        force dut.c1_t      = 1'b0;  force dut.c1_f      = 1'b0;
+        force dut.c2_t      = 1'b0;  force dut.c2_f      = 1'b0;
+        force dut.a0_done   = 1'b0;  force dut.b0_done   = 1'b0;
+        force dut.a1_done   = 1'b0;  force dut.b1_done   = 1'b0;
+        force dut.ci_done   = 1'b0;
+        force dut.bit0_done = 1'b0;  force dut.bit1_done = 1'b0;
+        force dut.operands_done = 1'b0;
+        force dut.first_done    = 1'b0;
+        force dut.c1_done   = 1'b0;  force dut.c2_done   = 1'b0;
+        force dut.second_done   = 1'b0;
+        force dut.stage_done    = 1'b0;
+        force dut.second_ko     = 1'b0;
         #SETTLE;
-        release dut.a_held;
-        release dut.b_held;
-        release dut.c_held;
-        release dut.d_held;
-        release dut.ab_join;
-        release dut.cd_join;
+        release dut.a0_held_t;  release dut.a0_held_f;
+        release dut.b0_held_t;  release dut.b0_held_f;
+        release dut.a1_held_t;  release dut.a1_held_f;
+        release dut.b1_held_t;  release dut.b1_held_f;
+        release dut.ci_held_t;  release dut.ci_held_f;
+        release dut.carry1_t;   release dut.carry1_f;
+        release dut.carry2_t;   release dut.carry2_f;
+        release dut.c1_t;       release dut.c1_f;
+        release dut.c2_t;       release dut.c2_f;
+        release dut.a0_done;    release dut.b0_done;
+        release dut.a1_done;    release dut.b1_done;
+        release dut.ci_done;
+        release dut.bit0_done;  release dut.bit1_done;
+        release dut.operands_done;
         release dut.first_done;
+        release dut.c1_done;    release dut.c2_done;
         release dut.second_done;
+        release dut.stage_done;
         release dut.second_ko;
-        release dut.ab;
-        release dut.cd;
-        release dut.ko;
         #SETTLE ki = 1'b1;
         #SETTLE;
-        check(ko === 1'b1 && ab === 1'b0 && cd === 1'b0, "the cleared pipeline holds NULL");
+        check(ko === 1'b1 && c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0,
+              "the cleared chain holds NULL");
 
-        // ---- every order, flowing ------------------------------------------
-        for (wave = 0; wave < WAVES; wave = wave + 1) begin
-            send(wave, 1'b1);
-            send(WAVES - 1 - wave, 1'b0);
+        // ---- every pattern, flowing ----------------------------------------
+        for (pattern = 0; pattern < PATTERNS; pattern = pattern + 1) begin
+            send(pattern, pattern % PAIRS, 1'b1);
+            send(pattern, (pattern + 2) % PAIRS, 1'b0);
         end
 
         // ---- stalled receiver ----------------------------------------------
-        // One wave waits at the outputs and the NULL behind it fills the first
-        // stage, so the next DATA wave must not be acknowledged.
+        // One wave waits at the outputs and the NULL behind it clears the
+        // input register, so the next DATA wave must not be acknowledged.
         stall = 1'b1;
-        send(5, 1'b1);
-        send(17, 1'b0);
-        apply(11, 1'b1);
+        send(21, 0, 1'b1);
+        send(21, 3, 1'b0);
+        apply(10, 1, 1'b1);
         #STALL;
-        check(ko === 1'b1, "a full pipeline refuses the next DATA wave");
+        check(ko === 1'b1, "a full chain refuses the next DATA wave");
         stall = 1'b0;
         await_ko(1'b0, "the held DATA wave is acknowledged once the receiver acknowledges");
-        send(3, 1'b0);
+        send(10, 4, 1'b0);
 
         // ---- drained -------------------------------------------------------
         #TIMEOUT;
-        check(ab === 1'b0 && cd === 1'b0 && ko === 1'b1, "the pipeline drains to NULL");
+        check(c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0 && ko === 1'b1,
+              "the chain drains to NULL");
         check(received == sent, $sformatf("%0d waves received of %0d sent", received, sent));
-        check(ab_rises == sent && cd_rises == sent,
-              $sformatf("ab rose %0d and cd %0d times for %0d waves", ab_rises, cd_rises, sent));
 
         $display("every_tb: %0d waves, %0d checks, %0d failed", sent, checks, failures);
         if (failures == 0) begin

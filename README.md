@@ -16,6 +16,8 @@ The first release holds the cells below. The datasheet (doc/datasheet.rst) gives
 |---|---|---|
 | fu_inv_1 | Y = !A | 2 |
 | fu_th22_1 | Z set when A and B are high, reset when both are low, held otherwise | 12 |
+| fu_th23_1 | Z set when any two of A, B and C are high, reset when all three are low, held otherwise | 18 |
+| fu_th33w2_1 | Z set when A and either B or C are high, reset when all three are low, held otherwise | 14 |
 | fu_tap | ties nwell to VPWR and substrate to VGND | 0 |
 | fu_fill | filler | 0 |
 
@@ -31,7 +33,7 @@ and the tests are run with
 
 which ends with a line "N passed, N failed".
 `make report` prints each cell's DRC error count under Magic's default style and under its full rules, grouped by rule, and its LVS result, with an LVS failure classed as an open, a short or a device mismatch.
-`make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1 and a21o_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
+`make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
 `make datasheet` writes the datasheet's tables in doc/tables/ from the committed views, the kit twins and the kit's files.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
 Everything built lies below build/.
