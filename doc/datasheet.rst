@@ -69,7 +69,7 @@ The table below sets each logic cell beside its kit twin at tt_025C_1v80, at an 
 The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and options as the furow cells.
 The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which signoff's rebuilt check holds to the Liberty written in the same run, and the twin's from build/lib/kit/kit_twins__tt_025C_1v80.lib.
 The ratio row gives the furow figure over the twin's.
-The table was written by `make datasheet` from the Liberty of commit 0c1cece, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
+The table was written by `make datasheet` from the Liberty of commit 7270376, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
 The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
 
 The arcs are A to Y for the inverters and A to Z for the furow gates, with the rise table under the side states in which A raises Z (B for fu_th22_1, B and C unequal for fu_th23_1, B or C for fu_th33w2_1) and the fall table under B and C low.
@@ -127,7 +127,7 @@ The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1 are chara
 `signoff run signoff/kit.toml` judges them in every run of .ci/run.
 Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 8.32% from them, within the 10% allowed.
 At ss_100C_1v60 they lie a median 10.44% from the kit's tables (inv_1 is furthest, at 19%), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
-These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty that `make twins` writes at commit ISSUE8.
+These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty that `make twins` writes at commit 7270376.
 
 Each threshold gate has an own bench that drives it through every input edge of every reachable state in one ngspice session per corner, the partial-NULL holds included, and samples Z 0.1 ns before each 2 ns step ends.
 signoff's spec check runs the three benches below on the extracted netlists at both corners, and holds each bench's count of samples of Z more than 10% of the supply from the state table to zero.
