@@ -10,9 +10,23 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      ?= sky130A
 
 LIBRARY   := source
-CELLS     := fu_inv_1 fu_tap fu_fill fu_th22_1 fu_th23_1 fu_th33w2_1
 CORNERS   := tt_025C_1v80 ss_100C_1v60
-BUILD     := build
+
+# ---- libraries --------------------------------------------------------------
+# The target library is built with LIBRARY=target, below build/target, from
+# the cells that have a rule table.
+SOURCE_CELLS := fu_inv_1 fu_tap fu_fill fu_th22_1 fu_th23_1 fu_th33w2_1
+TARGET_CELLS := fu_inv_1 fu_tap fu_fill fu_th22_1
+
+ifeq ($(LIBRARY),target)
+CELLS        := $(TARGET_CELLS)
+BUILD        := build/target
+VIEW_LAYOUTS := $(BUILD)/mag
+CHAR_LAYOUTS := $(BUILD)/mag
+else
+CELLS        := $(SOURCE_CELLS)
+BUILD        := build
+endif
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 NPROC     := $(shell nproc)
 
@@ -20,6 +34,7 @@ NPROC     := $(shell nproc)
 
 all:
 
+include retarget/retarget.mk
 include magic/views.mk
 include char/char.mk
 include block/block.mk

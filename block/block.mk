@@ -31,7 +31,10 @@ BLOCK_FLOW = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
 
 .PHONY: block block-sim block-gds block-platform
 
+# The target platform and block come with the target library's next step.
+ifeq ($(LIBRARY),source)
 all: block
+endif
 
 block: $(BLOCK_FINAL)/6_final.odb $(BLOCK_FINAL)/6_final.gds
 

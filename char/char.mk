@@ -32,7 +32,11 @@ TWIN_RUNS := $(shell tclsh char/runs.tcl $(TWIN_TABLES) $(TWIN_CELLS))
 
 .PHONY: char twins
 
-all: char twins
+all: char
+
+ifeq ($(LIBRARY),source)
+all: twins
+endif
 
 char: $(CHAR_LIBS) $(CHAR_VERILOG)
 
@@ -41,7 +45,7 @@ twins: $(TWIN_LIBS)
 # ---- extracted netlists -----------------------------------------------------
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/cdl/%.cdl
 	@echo "extract $*"
-	@signoff extract $(CHAR_CONFIG) $*
+	@signoff extract $(CHAR_CONFIG) $* --to $(BUILD)/extracted
 
 # The shorter stem wins, so kit cells take this rule and need no GDS of ours.
 $(BUILD)/extracted/sky130_fd_sc_hd__%.spice: $(TWIN_CONFIG)

@@ -181,29 +181,74 @@ fu_fill       252
 The stage times below were measured by `.ci/run` on clean clones, each once on all eight cores of the build machine and once on two (taskset -c 0,1).
 Commit f52fa4d holds the four cells, the block, the check harness and the eight fault entries of the six release 1 faults.
 Commit 0c1cece adds the kit twins, their characterisation (the stage kit twins) and the whole run of signoff/kit.toml.
-The source configuration ended in SIGNOFF PASS in all four runs, and at 0c1cece the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
+Commit 898b7fb adds fu_th23_1 and fu_th33w2_1, the carry-chain block and the kit twin o21a_1.
+The source configuration ended in SIGNOFF PASS in all six runs, and from 0c1cece on the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
+The 8-core run of 898b7fb began while two layout-search processes left from drawing the new cells still ran, and they were stopped about two minutes in, so its views, extraction and characterisation times are high.
 
-==================  ===========  ===========  ===========  ===========
-Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2
-==================  ===========  ===========  ===========  ===========
-views               2            1            1            2
-implant check       0            1            0            0
-extraction          4            5            3            8
-characterisation    36           85           28           65
-kit twins                                     88           220
-routed block        68           50           51           49
-build (rest)        1            0            0            0
-tests               227          222          186          234
-report              9            9            7            10
-signoff             53           85           41           95
-signoff, kit twins                            8            11
-total               401          458          413          694
-build/ (MB)         24           24           28           28
-==================  ===========  ===========  ===========  ===========
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+views               2            1            1            2            2            3
+implant check       0            1            0            0            0            0
+extraction          4            5            3            8            10           16
+characterisation    36           85           28           65           95           466
+kit twins                                     88           220          95           935
+routed block        68           50           51           49           53           124
+build (rest)        1            0            0            0            0            0
+tests               227          222          186          234          273          281
+report              9            9            7            10           11           9
+signoff             53           85           41           95           113          135
+signoff, kit twins                            8            11           13           18
+total               401          458          413          694          665          1988
+build/ (MB)         24           24           28           28           56           56
+==================  ===========  ===========  ===========  ===========  ===========  ===========
 
 Times are wall seconds, and the column heads give the commit and the number of cores.
-Characterisation of the four furow cells at two corners takes about 2.2 core-minutes.
-The four kit twins take about 7 core-minutes, because maj3_1, or3_1 and a21o_1 have three inputs each and their ss decks run long.
-The routed block is bound by the flow's serial steps and takes about the same time on both.
+In the 2-core run of 898b7fb, characterisation of the six furow cells at two corners took about 15 core-minutes, most of it for the three-input gates, and the five kit twins about 31 core-minutes, because maj3_1, or3_1, a21o_1 and o21a_1 have three inputs each and their ss decks run long.
+The routed block of 32 logic cells took 53 s on eight cores and 124 s on two.
 The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulation of tests/ratios.test.
-A whole run on two cores takes under 12 minutes, well inside the 60 minutes allowed.
+A whole run on two cores took 33 minutes, inside the 60 minutes allowed, and the kit twins are the stage to watch as the cell list grows.
+
+8 Target library
+================
+
+The target library holds the same cells in 3.33 um rows on the own site fu_unit, in the style of sky130_fd_sc_hs.
+Its template is the right-hand column of the table in section 2, held in tech/target.tcl, and retarget/site_lef.tcl writes the site's LEF (lib/target/fu_unit.lef) from it.
+The target hvtp row stops at 3.14, 0.19 short of the rail, because the hs cells draw no hvtp, and the npc hint spans 1.065 to 1.70, which lines up with the npc bands of the hs cells.
+
+The retargeter (retarget/, run by `make LIBRARY=target`) reads a source layout and its rule table in cells/rules and writes build/target/mag/CELL.mag.
+A vertical cut at x = c with delta d moves every edge right of c by d, and a horizontal cut does the same in y, so edges on a cut stay and a shape that straddles one is stretched.
+The rails, their li1 and their mcons are redrawn on the target lines and pitch, nwell and the implant hints are rewritten from the template (fu_tap takes the tap rows), the outline and site are set, and every other rectangle, label and property is mapped through the cuts.
+`tclsh retarget/retarget.tcl windows CELL` prints the x and y windows in which a cut stretches no gate or contact.
+The same code runs in tclsh and in Magic batch (retarget::main), and writes the same layout in both.
+
+A table is refused for any of the cases below, with a message that names the cell (and, for a cut, the cut and the shape it stretches), a non-zero exit and no target layout left behind.
+
+==============================================  =====================================================================
+Case                                            Test in tests/retarget.test
+==============================================  =====================================================================
+cut on a gate's left edge or through a contact  gate_left_edge_refused, licon_refused, signal_mcon_refused
+cut outside the cell                            cut_outside_refused
+layer outside the known list                    unknown_layer_refused
+table missing, garbled or cut off               missing_table_refused, garbled_table_refused, truncated_table_refused
+x deltas off a whole number of sites            x_deltas_off_sites_refused
+y deltas short of 0.61                          y_deltas_short_refused
+pdiff less than 0.18 inside the target nwell    y_delta_at_top_refused
+source outline off the template                 outline_off_template_refused
+==============================================  =====================================================================
+
+A cut on a gate's right edge, 0.005 um left of its left edge, through a rail mcon (which is redrawn) or in a window of one grid step is accepted, and the tests hold each of these too.
+
+The x cuts of every table add 0.01 um before the first li1 track, 0.02 um between each pair of tracks and 0.01 um after the last, so every source track lands on its target track.
+In y, a row of pins at 1.19 lands on the target track at 1.295 when the cuts below it add 0.105 um, and the PMOS must rise by at least 0.355 um for the target nwell at 1.66 to enclose it by 0.18.
+The two cannot both hold for a track inside the PMOS band, so the tables land the pin rows below the PMOS on their tracks and stretch the rows inside it: the cut at 1.45 of fu_th22_1 runs through its A and Z rows (1.445 to 1.615), which then cover the target track at 1.665.
+fu_tap's n-tap is drawn 0.85 um tall in the source, and the whole y delta of its table lies between the p-tap and the n-tap, so the n-tap lands inside the target tap's nsdm row with the 0.125 enclosure and the p-tap stays inside its psdm row.
+
+A pin under two target crossings is grown by a pad from one of its li1 shapes to the next track crossing.
+The nets are found from the cell's li1 and contact shapes, a pad that would come within the li1 spacing (0.17 um, tech/target.rules) of another net is not drawn, and every stop is logged with its gap in build/target/mag/CELL.snap, where a pin left under two crossings is written as a miss.
+With the committed tables every pin of the four target cells reaches two crossings from the cuts alone, so no pad is drawn.
+The tests stretch fu_inv_1 with a table that leaves A on one crossing, which the snapper joins to the second one without touching Y, and fu_th22_1 with one that pushes B off its first track, whose pad towards A's column is stopped 0.16 um from A and logged.
+
+The four target cells pass every check of signoff/target.toml but routed, whose target block is the next step, and the TH22 sequence bench runs on the target netlist at both corners.
+Retargeting the four cells takes 0.35 s (`make LIBRARY=target retarget`, measured once on the build machine).
+fu_th23_1 and fu_th33w2_1 have no rule tables yet, and signoff/pending lists them.

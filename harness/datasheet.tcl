@@ -439,30 +439,46 @@ proc datasheet::pin_table {} {
     return [table {Cell Pin Crossings "Track crossings (x, y in um)"} $lines]
 }
 
-proc datasheet::template_table {} {
-    namespace upvar ::template row_height height site site site_width site_width \
+# Values of one row template, in the order of the template table.
+proc datasheet::template_values {ns} {
+    namespace upvar $ns row_height height site site site_width site_width \
         met1_rail_width met1 li1_rail_width li1 rail_mcon_pitch pitch rail_mcon_first first \
         nwell nwell nwell_overhang overhang nsdm nsdm psdm psdm hvtp hvtp tap_nsdm tap_nsdm \
-        tap_psdm tap_psdm li1_x li1_x li1_y li1_y met1 met1_tracks met2 met2_tracks tap_distance tap_distance
+        tap_psdm tap_psdm li1_x li1_x li1_y li1_y met1 met1_tracks met2 met2_tracks \
+        tap_distance tap_distance pin_crossings crossings tap_cell tap_cell
     set span {{range} {join $range " to "}}
-    set lines [list \
-        [list "Row height" "$height"] \
-        [list "Site" "$site, $site_width x $height"] \
-        [list "met1 rails" "$met1 wide, centred on y = 0 and $height"] \
-        [list "li1 rails" "$li1 wide, centred on the same lines"] \
-        [list "Rail mcon pitch" "$pitch, first at x = $first"] \
-        [list "nwell" "y [apply $span $nwell], $overhang past each side"] \
-        [list "nsdm" "y [apply $span $nsdm], full width"] \
-        [list "psdm" "y [apply $span $psdm], full width"] \
-        [list "nsdm of fu_tap" "y [join [lmap range $tap_nsdm {apply $span $range}] { and }]"] \
-        [list "psdm of fu_tap" "y [join [lmap range $tap_psdm {apply $span $range}] { and }]"] \
-        [list "hvtp" "y [apply $span $hvtp], full width"] \
-        [list "li1 tracks" "x = [lindex $li1_x 0] + [lindex $li1_x 1] i, y = [lindex $li1_y 0] + [lindex $li1_y 1] j"] \
-        [list "met1 tracks" "[lindex $met1_tracks 1] pitch, offset [lindex $met1_tracks 0]"] \
-        [list "met2 tracks" "[lindex $met2_tracks 1] pitch, offset [lindex $met2_tracks 0]"] \
-        [list "Pins" "li1, each covering at least $template::pin_crossings li1 track crossings"] \
-        [list "Taps" "$template::tap_cell, every row cell within $tap_distance um of a tap"]]
-    return [table {Item "Value (um)"} $lines]
+    set npc [expr {[info exists ${ns}::npc] ? "y [apply $span [set ${ns}::npc]], full width" : "none"}]
+    return [list \
+        "$height" \
+        "$site, $site_width x $height" \
+        "$met1 wide, centred on y = 0 and $height" \
+        "$li1 wide, centred on the same lines" \
+        "$pitch, first at x = $first" \
+        "y [apply $span $nwell], $overhang past each side" \
+        "y [apply $span $nsdm], full width" \
+        "y [apply $span $psdm], full width" \
+        "y [join [lmap range $tap_nsdm {apply $span $range}] { and }]" \
+        "y [join [lmap range $tap_psdm {apply $span $range}] { and }]" \
+        "y [apply $span $hvtp], full width" \
+        $npc \
+        "x = [lindex $li1_x 0] + [lindex $li1_x 1] i, y = [lindex $li1_y 0] + [lindex $li1_y 1] j" \
+        "[lindex $met1_tracks 1] pitch, offset [lindex $met1_tracks 0]" \
+        "[lindex $met2_tracks 1] pitch, offset [lindex $met2_tracks 0]" \
+        "li1, each covering at least $crossings li1 track crossings" \
+        "$tap_cell, every row cell within $tap_distance um of a tap"]
+}
+
+proc datasheet::template_table {} {
+    variable root
+    namespace eval ::target_template [list source [file join $root tech target.tcl]]
+    set items {"Row height" "Site" "met1 rails" "li1 rails" "Rail mcon pitch" "nwell" "nsdm" "psdm"
+        "nsdm of fu_tap" "psdm of fu_tap" "hvtp" "npc, where a cell needs a hint" "li1 tracks"
+        "met1 tracks" "met2 tracks" "Pins" "Taps"}
+    set lines {}
+    foreach item $items source [template_values ::template] target [template_values ::target_template::template] {
+        lappend lines [list $item $source $target]
+    }
+    return [table {Item "Source (um)" "Target (um)"} $lines]
 }
 
 # ---- output ---------------------------------------------------------------------
@@ -480,7 +496,7 @@ proc datasheet::write {folder} {
     set rows [rows]
     set comparisons [comparisons]
     set pins [pin_table]
-    write_part [file join $folder template.rst] "tech/source.tcl" [template_table]
+    write_part [file join $folder template.rst] "tech/source.tcl and tech/target.tcl" [template_table]
     write_part [file join $folder cells.rst] \
         "lib/source/furow_source.lef, cells/cdl and the kit's\n.. sky130_fd_sc_hd LEF and CDL" [cell_table $rows]
     write_part [file join $folder pins.rst] \

@@ -16,7 +16,7 @@ views: $(VIEW_GDS) $(VIEW_LIBRARY)
 
 # ---- one cell ---------------------------------------------------------------
 # Both views come from one Magic run. The log is printed only on failure.
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(VIEW_LAYOUTS)/%.mag magic/views.tcl tech/$(LIBRARY).tcl
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef: $(VIEW_LAYOUTS)/%.mag magic/views.tcl tech/$(LIBRARY).tcl tech/units.tcl
 	@mkdir -p $(BUILD)/gds $(BUILD)/lef
 	@echo "views  $*"
 	@CELL=$* LIBRARY=$(LIBRARY) LAYOUTS=$(VIEW_LAYOUTS) BUILD=$(BUILD) \

@@ -24,6 +24,7 @@ namespace eval template {
     variable nsdm            {-0.19 1.015}
     variable psdm            {1.355 2.91}
     variable hvtp            {1.25 2.72}
+    variable npc             {0.975 1.345}
     variable tap_nsdm        {{-0.19 0.19} {1.395 2.53}}
     variable tap_psdm        {{0.19 0.975} {2.53 2.91}}
 
@@ -42,12 +43,4 @@ namespace eval template {
 }
 
 # ---- unit helpers -----------------------------------------------------------
-proc template::units {um} {
-    variable magscale
-    return [expr {int(round($um / $magscale))}]
-}
-
-proc template::sites {count} {
-    variable site_width
-    return [expr {$count * $site_width}]
-}
+source [file join [file dirname [info script]] units.tcl]

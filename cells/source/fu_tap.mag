@@ -8,20 +8,20 @@ rect -38 261 130 582
 rect 29 133 63 166
 rect 29 66 63 99
 << nsubdiff >>
-rect 29 442 63 478
-rect 29 374 63 408
-rect 29 306 63 340
+rect 29 447 63 481
+rect 29 379 63 413
+rect 29 311 63 345
 << psubdiffcont >>
 rect 29 99 63 133
 << nsubdiffcont >>
-rect 29 408 63 442
-rect 29 340 63 374
+rect 29 413 63 447
+rect 29 345 63 379
 << locali >>
 rect 0 527 29 561
 rect 63 527 92 561
-rect 29 442 63 527
-rect 29 374 63 408
-rect 29 324 63 340
+rect 29 447 63 527
+rect 29 379 63 413
+rect 29 329 63 345
 rect 29 133 63 149
 rect 29 17 63 99
 rect 0 -17 29 17

@@ -1,0 +1,119 @@
+// ==============================================================================
+// furow_target.v : written by char/verilog.tcl from the state tables
+// ==============================================================================
+
+`ifndef FUROW_TARGET_V
+`define FUROW_TARGET_V
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+primitive fu_inv_1_udp (Y, A);
+    output Y;
+    input  A;
+    table
+    //  A  :  Y
+        0  :  1 ;
+        1  :  0 ;
+    endtable
+endprimitive
+
+`celldefine
+module fu_inv_1 (
+    Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input  A;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    fu_inv_1_udp state (Y, A);
+
+    specify
+        (A => Y) = (0.068, 0.040);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module fu_tap (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module fu_fill (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+endmodule
+`endcelldefine
+
+primitive fu_th22_1_udp (Z, A, B);
+    output Z;
+    input  A, B;
+    reg    Z;
+    table
+    //  A  B  :  Z  :  Z+
+        0  0  :  ?  :  0 ;
+        0  1  :  ?  :  - ;
+        0  x  :  0  :  - ;
+        1  0  :  ?  :  - ;
+        1  1  :  ?  :  1 ;
+        1  x  :  1  :  - ;
+        x  0  :  0  :  - ;
+        x  1  :  1  :  - ;
+    endtable
+endprimitive
+
+`celldefine
+module fu_th22_1 (
+    Z, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    fu_th22_1_udp state (Z, A, B);
+
+    specify
+        (A => Z) = (0.158, 0.206);
+        (B => Z) = (0.154, 0.211);
+    endspecify
+endmodule
+`endcelldefine
+
+`default_nettype wire
+`endif

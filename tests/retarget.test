@@ -1,0 +1,291 @@
+# ==============================================================================
+# retarget.test : cut refusals, windows and one stretch by hand
+# ==============================================================================
+
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $check::root retarget mag_read.tcl]
+
+set root    $check::root
+set cases   [file join $root tests cases retarget]
+set scratch [check::scratch retarget]
+set layout  [files::read [file join $root cells source fu_inv_1.mag]]
+
+# Stretches fu_inv_1 from a copy of its layout (edited by the given map) with
+# one case table. Returns {exit-code output target-path}.
+proc stretch {name table {edits {}}} {
+    global root cases scratch layout
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder layouts] [file join $folder rules] [file join $folder out]
+    set text [string map $edits $layout]
+    if {[llength $edits]} {
+        check::expect {$text ne $layout} "$name: the layout edit no longer applies"
+    }
+    files::write [file join $folder layouts fu_inv_1.mag] $text
+    file copy [file join $cases $table.rules] [file join $folder rules fu_inv_1.rules]
+    set target [file join $folder out fu_inv_1.mag]
+    lassign [check::run tclsh [file join $root retarget retarget.tcl] stretch fu_inv_1 \
+        -layouts [file join $folder layouts] -rules [file join $folder rules] -out [file join $folder out]] code output
+    return [list $code $output $target]
+}
+
+proc accepted {name table {edits {}}} {
+    lassign [stretch $name $table $edits] code output target
+    check::expect {$code == 0} "$name refused: $output"
+    check::expect {[file exists $target]} "$name wrote no target layout"
+}
+
+proc refused {name table pattern {edits {}}} {
+    lassign [stretch $name $table $edits] code output target
+    check::expect {$code != 0} "$name was accepted"
+    check::expect {[regexp -- $pattern $output]} "$name: no message like '$pattern' in: $output"
+    check::expect {[regexp {fu_inv_1} $output]} "$name: the message does not name the cell"
+    check::expect {![file exists $target]} "$name left a target layout"
+}
+
+# ==============================================================================
+# Gates and contacts
+# ==============================================================================
+# The gate spans x 0.525 to 0.675, and edges right of a cut move, so a cut on
+# its left edge stretches it and one on its right edge does not.
+check::case gate_left_edge_refused {
+    refused gate_left_edge gate_left_edge {cut x = 0.525 stretches scnmos \(0.525 }
+}
+
+check::case gate_right_edge_accepted {
+    accepted gate_right_edge gate_right_edge
+}
+
+# The poly contact is moved left (x 0.20 to 0.37), so only the gate lies near
+# the cut at 0.520.
+check::case gate_left_less_accepted {
+    accepted gate_left_less gate_left_less [list "<< polycont >>\nrect 76 215 110 249" "<< polycont >>\nrect 40 215 74 249"]
+}
+
+check::case licon_refused {
+    refused licon through_licon {cut x = 0.350 stretches ndiffc}
+}
+
+# A signal mcon is added on the input's li1 at x 0.29 to 0.46.
+check::case signal_mcon_refused {
+    refused signal_mcon through_licon {cut x = 0.350 stretches viali \(0.290 1.075} \
+        [list "<< viali >>\n" "<< viali >>\nrect 58 215 92 249\n"]
+}
+
+# The rails and their mcons are redrawn, so a cut through a rail mcon passes.
+check::case rail_mcon_accepted {
+    accepted rail_mcon through_rail_mcon
+}
+
+# A contact moved to start one unit right of the gate leaves a window of one
+# position (0.005 um) at the gate's right edge, where a cut is accepted.
+check::case narrow_window_accepted {
+    set edits [list "<< ndiffc >>\nrect 58 127 92 161\nrect 58 59 92 93\nrect 148 127 182 161" \
+                    "<< ndiffc >>\nrect 58 127 92 161\nrect 58 59 92 93\nrect 136 127 170 161"]
+    accepted narrow_window gate_right_edge $edits
+    set folder [file join $::scratch narrow_window layouts]
+    lassign [check::run tclsh [file join $::root retarget retarget.tcl] windows fu_inv_1 -layouts $folder] code output
+    check::expect {$code == 0} "windows failed: $output"
+    check::expect {[regexp -line {^fu_inv_1\s+x\s+0\.675\s+0\.675$} $output]} "no 0.005 um window at 0.675: $output"
+}
+
+# ==============================================================================
+# Cell, layers and tables
+# ==============================================================================
+check::case cut_outside_refused {
+    refused outside outside_cell {cut x = 1.380 lies outside the cell}
+}
+
+check::case unknown_layer_refused {
+    refused unknown_layer good {unknown layer nokitlayer} [list "<< end >>" "<< nokitlayer >>\nrect 0 0 10 10\n<< end >>"]
+}
+
+check::case outline_off_template_refused {
+    refused outline good {outline \(0 0 280 544\)} [list "FIXED_BBOX 0 0 276 544" "FIXED_BBOX 0 0 280 544"]
+}
+
+check::case missing_table_refused {
+    set folder [file join $scratch missing]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [check::run tclsh [file join $root retarget retarget.tcl] stretch fu_inv_1 \
+        -rules $folder -out $folder] code output
+    check::expect {$code != 0} "a missing table was accepted"
+    check::expect {[regexp {cannot read .*fu_inv_1.rules} $output]} "$output"
+    check::expect {![file exists [file join $folder fu_inv_1.mag]]} "a target layout was left"
+}
+
+check::case garbled_table_refused {
+    refused garbled garbled {'0.1OO' is not a length}
+}
+
+check::case truncated_table_refused {
+    refused truncated truncated {no end line}
+}
+
+check::case x_deltas_off_sites_refused {
+    refused x_off x_one_unit_off {x deltas add up to 0.065 um, not the 0.060 um of 3 target sites}
+}
+
+check::case y_deltas_short_refused {
+    refused y_short y_one_unit_short {y deltas add up to 0.605 um, not the 0.610 um}
+}
+
+# All of the delta above the PMOS leaves its diffusion at 1.485, below the
+# target nwell's 1.66 + 0.18.
+check::case y_delta_at_top_refused {
+    refused y_top y_all_at_top {pdiff .* starts at y = 1.485, less than 0.18 inside the target nwell}
+}
+
+# ==============================================================================
+# One stretch by hand
+# ==============================================================================
+# Input A's li1 ends at x 0.775 in the source (track 0.69 plus 0.085). The cuts
+# at 0.10 (0.01) and 0.25 (0.02) lie left of it and those at 0.95 and 1.30
+# right of it, so it ends at 0.775 + 0.03 = 0.805 = 0.72 + 0.085, the edge of
+# an mcon on the target track. Its bottom at 1.075 lies above the y cut at
+# 0.10 (0.105) only, so it starts at 1.18 = 1.295 - 0.115.
+check::case input_edge_by_hand {
+    accepted by_hand good
+    set target [mag::read [file join $::scratch by_hand out fu_inv_1.mag]]
+    set found 0
+    foreach rect [dict get $target layers locali] {
+        lassign $rect x1 y1 x2 y2
+        if {$x2 == 161 && $y1 == 236} {
+            set found 1
+        }
+    }
+    check::expect {$found} "no li1 of A ending at x 0.805 and starting at y 1.18"
+}
+
+# ==============================================================================
+# Pin snapping
+# ==============================================================================
+source [file join $root tcl files.tcl]
+foreach part {mag_write rules_read stretch snap} {
+    source [file join $root retarget $part.tcl]
+}
+
+proc net_count {path} {
+    set nets {}
+    foreach item [snap::nets [mag::read $path]] {
+        lappend nets [lindex $item 0]
+    }
+    return [llength [lsort -unique $nets]]
+}
+
+# Stretches one project cell with a case table into scratch: {code output folder}.
+proc stretch_cell {name cell table} {
+    global root cases scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder rules]
+    file copy [file join $cases $table.rules] [file join $folder rules $cell.rules]
+    lassign [check::run tclsh [file join $root retarget retarget.tcl] stretch $cell \
+        -rules [file join $folder rules] -out $folder] code output
+    return [list $code $output $folder]
+}
+
+# A reaches only the target track at 0.24. Its li1 right of the poly contact
+# spans x 0.56 to 0.785 and y 1.18 to 1.35, and the mcon at the track crossing
+# (0.72, 1.295) spans x 0.635 to 0.805 and y 1.21 to 1.38, so the pad that
+# covers both is x 0.56 to 0.805 and y 1.18 to 1.38. Y keeps its six crossings
+# and is left alone, and the cell keeps its number of li1 nets.
+check::case snapped_pin_by_hand {
+    lassign [stretch_cell snap_inv fu_inv_1 inv_short_a] code output folder
+    check::expect {$code == 0} "refused: $output"
+    check::expect {[regexp {fu_inv_1 A: pad 0\.560 1\.180 0\.805 1\.380 reaches \(0\.720, 1\.295\)} $output]} \
+        "no pad of A to (0.72, 1.295): $output"
+    check::expect {![regexp {fu_inv_1 Y:} $output]} "Y was grown: $output"
+    check::expect {![regexp {miss:} [files::read [file join $folder fu_inv_1.snap]]]} "a miss was logged"
+    set plain [file join $check::root cells source fu_inv_1.mag]
+    check::expect {[net_count [file join $folder fu_inv_1.mag]] == [net_count $plain]} "the snap joined two li1 nets"
+}
+
+# B is pushed off its first track. The pad that would reach A's column at
+# (0.72, 1.295) comes 0.16 um from A's li1, under the 0.17 spacing, so it is
+# not drawn, the stop is logged and B stays a miss.
+check::case tie_toward_a_stopped {
+    lassign [stretch_cell snap_th22 fu_th22_1 th22_short_b] code output folder
+    check::expect {$code == 0} "refused: $output"
+    check::expect {[regexp {fu_th22_1 B: pad to \(0\.720, 1\.295\) stopped 0\.160 um from another net} $output]} \
+        "no logged stop toward A: $output"
+    set log [files::read [file join $folder fu_th22_1.snap]]
+    check::expect {[regexp -line {^miss: fu_th22_1 B: 1 crossings, under 2$} $log]} "no miss for B in the log"
+    set plain [file join $check::root cells source fu_th22_1.mag]
+    check::expect {[net_count [file join $folder fu_th22_1.mag]] == [net_count $plain]} "the snap joined two li1 nets"
+}
+
+# ==============================================================================
+# Magic batch
+# ==============================================================================
+check::case same_in_magic_batch {
+    set folder [file join $scratch magic]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder run.tcl]
+    files::write $script [join [list \
+        "source [file join $root retarget retarget.tcl]" \
+        "retarget::main {stretch fu_inv_1 -out [file join $folder magic]}" \
+        "quit -noprompt"] \n]\n
+    cd $root
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    lassign [check::run magic -dnull -noconsole -rcfile $magicrc $script] code output
+    check::expect {[file exists [file join $folder magic fu_inv_1.mag]]} "Magic wrote nothing: $output"
+    lassign [check::run tclsh [file join $root retarget retarget.tcl] stretch fu_inv_1 -out [file join $folder tclsh]] code output
+    check::expect {$code == 0} "tclsh refused: $output"
+    check::expect {[files::read [file join $folder magic fu_inv_1.mag]] eq [files::read [file join $folder tclsh fu_inv_1.mag]]} \
+        "Magic and tclsh wrote different layouts"
+}
+
+# ==============================================================================
+# Snapping limits on small layouts
+# ==============================================================================
+# Target tracks lie at x = 0.24 + 0.48 i and y = 0.185 + 0.37 j, so the pin
+# below covers the one crossing (0.24, 1.295) and every pad reaches the next.
+set target_template [stretch::template [file join $root tech target.tcl] target]
+
+proc small_layout {pin others} {
+    set layout [dict create header {magic} layers [dict create locali [list $pin {*}$others]] \
+        labels [list [dict create layer locali box $pin rotation 0 text A port "port 1 nsew signal input"]] \
+        properties [dict create FIXED_BBOX "0 0 288 666"]]
+    return $layout
+}
+
+proc snapped {layout} {
+    set table [dict create settings [dict create spacing [dict create li1 34]]]
+    return [snap::pins $layout $::target_template $table small]
+}
+
+# Other nets below and above the pin, 0.21 um away, leave only the pad to
+# the right, which ends at x 0.805. A net 0.17 um beyond that end lets it be
+# drawn, and one 0.165 um beyond stops it.
+set fences {{31 150 65 200} {31 318 65 368}}
+check::case snap_spacing_just_met {
+    lassign [snapped [small_layout {31 242 65 276} [list {*}$::fences {195 242 229 276}]]] grown log misses
+    check::expect {[llength $misses] == 0} "the pad was stopped: $log"
+}
+
+check::case snap_spacing_just_under {
+    lassign [snapped [small_layout {31 242 65 276} [list {*}$::fences {194 242 228 276}]]] grown log misses
+    check::expect {[llength $misses] == 1} "the pad was drawn: $log"
+    check::expect {[regexp {stopped 0\.165 um from another net} [join $log]]} "no logged gap of 0.165: $log"
+}
+
+# With two pads open the smaller is drawn, whichever direction it takes.
+check::case snap_smaller_pad_right {
+    lassign [snapped [small_layout {31 242 100 276} {{31 150 65 200}}]] grown log misses
+    check::expect {[regexp {pad 0\.155 1\.210 0\.805 1\.380 reaches \(0\.720, 1\.295\)} [join $log]]} "$log"
+}
+
+check::case snap_smaller_pad_up {
+    lassign [snapped [small_layout {31 242 65 320} {{31 150 65 200}}]] grown log misses
+    check::expect {[regexp {pad 0\.155 1\.210 0\.325 1\.750 reaches \(0\.240, 1\.665\)} [join $log]]} "$log"
+}
+
+# The PMOS of fu_inv_1 starts at 1.485 and must reach 1.84: a table that
+# lifts it by 0.355 passes (the committed one), and one that lifts it by 0.35
+# is refused.
+check::case pdiff_just_under_nwell_limit {
+    refused pdiff_short pdiff_short {pdiff .* starts at y = 1.835, less than 0.18 inside the target nwell}
+}

@@ -2,7 +2,7 @@
 
 furow is a library of SKY130 standard cells for NULL Convention Logic (NCL).
 Its threshold gates hold their output until every input has returned to NULL, and are drawn by hand in Magic in 2.72 um rows that abut sky130_fd_sc_hd.
-A Magic Tcl retargeter is planned to derive a second library in 3.33 um rows, in the style of the kit's high-speed cells, from the same layouts.
+A Magic Tcl retargeter derives a second library in 3.33 um rows, in the style of the kit's high-speed cells, from the same layouts.
 
 Every view except the layout and the schematic is rebuilt from source.
 Magic writes GDS and LEF, `signoff extract` writes the extracted netlist, a Tcl characteriser runs ngspice on that netlist and writes Liberty, and the Verilog models are generated from the same state tables as the Liberty statetables.
@@ -36,16 +36,17 @@ which ends with a line "N passed, N failed".
 `make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
 `make datasheet` writes the datasheet's tables in doc/tables/ from the committed views, the kit twins and the kit's files.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
+`make LIBRARY=target` stretches the cells that have a rule table in cells/rules into build/target/mag/ and builds the target library's views below build/target/, and `make LIBRARY=target update` copies them to lib/target/.
 Everything built lies below build/.
 
 ## 3 Sign-off
 
 The project needs the command `signoff`, installed on the build machine, as its sign-off tool.
-`signoff run signoff/source.toml` judges the built library and its routed block, and `signoff run signoff/kit.toml` judges the kit twins' Liberty against the kit's own tables and fresh ngspice runs.
+`signoff run signoff/source.toml` judges the built library and its routed block, `signoff run signoff/target.toml` judges the target library, and `signoff run signoff/kit.toml` judges the kit twins' Liberty against the kit's own tables and fresh ngspice runs.
 Only a last line of SIGNOFF PASS is signed off.
 Items that are not met yet, and the cells, faults and steps not built yet, are listed in signoff/pending with their reasons.
-`.ci/run` installs what it needs, builds, runs the tests and the report, and runs both configurations whole, the source one with its planted faults, on a clean clone.
-It fails when either configuration fails.
+`.ci/run` installs what it needs, builds, runs the tests and the report, and runs the three configurations whole, the source one with its planted faults, on a clean clone.
+It fails when any of them fails.
 
 ## 4 Tools
 
