@@ -47,9 +47,10 @@ Sizes come from lib/source/furow_source.lef and the kit's LEF, and devices from 
 
 .. include:: tables/cells.rst
 
-The three threshold gates are drawn with the NMOS contacts low and the PMOS contacts high, which leaves three li1 lanes across the cell: one over the top of the NMOS, one for the poly contacts and the pins, and one over the foot of the PMOS.
-fu_th33w2_1 (12 sites) routes its inner nets in these lanes and joins the far ends of Z and ZN in met1.
-fu_th23_1 (17 sites) needs more: every input drives two columns that no common order of the NMOS and PMOS rows can place side by side, so the inputs B and C, the fed-back Z and one link of ZN run in four met1 wires at heights away from the pins' track crossings, and the input A is the one pair of adjacent columns.
+fu_th33w2_1 (11 sites) is wired in li1 and poly alone.
+Its two A columns share a poly bar, its NMOS row has one diffusion break, and its two NMOS contacts on ZN sit on small diffusion bulges, so that the li1 wire of the NMOS inner node passes beneath them.
+fu_th23_1 (17 sites) is drawn with the NMOS contacts low and the PMOS contacts high, which leaves three li1 lanes across the cell: one over the top of the NMOS, one for the poly contacts and the pins, and one over the foot of the PMOS.
+Every input drives two columns that no common order of the NMOS and PMOS rows can place side by side, so the inputs B and C, the fed-back Z and one link of ZN run in four met1 wires at heights away from the pins' track crossings, and the input A is the one pair of adjacent columns.
 Both cells reach the published transistor counts, 18 and 14.
 
 fu_tap has the ports VGND and VPWR only, as the kit's tapvpwrvgnd_1.
@@ -95,7 +96,7 @@ It costs 1.12 times the area and draws the same energy, while each input drives 
 
 fu_th23_1 takes 0.89 of the area of its three-cell twin, 0.62 of its energy and 0.90 of its input capacitance, and falls in 0.59 of its time, since the twin's fall passes two cells and the slow or3_1.
 It rises 7% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
-fu_th33w2_1 compares with its twin in the same way, at 0.71 of its area, 0.55 of its energy and 0.51 of its fall delay, and 1.14 times its rise delay.
+fu_th33w2_1 compares with its twin in the same way, at 0.65 of its area, 0.50 of its energy, 0.85 of its input capacitance and 0.51 of its fall delay, and 1.03 times its rise delay; with no met1 inside, its Z carries 1.53 fF of wiring.
 
 The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test).
 
@@ -172,7 +173,7 @@ fu_th23_1     4
 fu_th33w2_1   7
 fu_inv_1      2
 fu_tap        30
-fu_fill       252
+fu_fill       249
 ============  =========
 
 7 Budgets

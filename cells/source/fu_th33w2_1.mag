@@ -1,214 +1,172 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797732735
+timestamp 1797739612
 << nwell >>
-rect -38 261 1142 582
+rect -38 261 1050 582
 << pwell >>
-rect 34 34 1070 190
+rect 34 34 978 190
 << scnmos >>
 rect 89 47 119 131
-rect 215 47 245 131
-rect 301 47 331 131
-rect 427 47 457 131
-rect 560 47 590 131
-rect 785 47 815 131
-rect 983 47 1013 177
+rect 175 47 205 131
+rect 284 47 314 131
+rect 423 47 453 131
+rect 635 47 665 131
+rect 775 47 805 131
+rect 871 47 901 177
 << scpmoshvt >>
 rect 89 297 119 497
-rect 215 297 245 497
-rect 301 297 331 497
-rect 427 297 457 497
-rect 560 297 590 497
-rect 785 297 815 497
-rect 983 297 1013 497
+rect 175 297 205 497
+rect 284 297 314 497
+rect 423 297 453 497
+rect 635 297 665 497
+rect 775 297 805 497
+rect 871 297 901 497
 << ndiff >>
-rect 926 169 983 177
-rect 926 135 938 169
-rect 972 135 983 169
-rect 32 101 89 131
-rect 32 67 44 101
-rect 78 67 89 101
-rect 32 47 89 67
-rect 119 47 215 131
-rect 245 101 301 131
-rect 245 67 256 101
-rect 290 67 301 101
-rect 245 47 301 67
-rect 331 101 427 131
-rect 331 67 342 101
-rect 376 67 427 101
-rect 331 47 427 67
-rect 457 101 560 131
-rect 457 67 468 101
-rect 502 67 560 101
-rect 457 47 560 67
-rect 590 101 785 131
-rect 590 67 601 101
-rect 635 67 785 101
-rect 590 47 785 67
-rect 815 101 872 131
-rect 815 67 826 101
-rect 860 67 872 101
-rect 815 47 872 67
-rect 926 101 983 135
-rect 926 67 938 101
-rect 972 67 983 101
-rect 926 47 983 67
-rect 1013 169 1070 177
-rect 1013 135 1024 169
-rect 1058 135 1070 169
-rect 1013 101 1070 135
-rect 1013 67 1024 101
-rect 1058 67 1070 101
-rect 1013 47 1070 67
+rect 358 153 408 165
+rect 358 131 366 153
+rect 32 123 89 131
+rect 32 89 44 123
+rect 78 89 89 123
+rect 32 47 89 89
+rect 119 89 175 131
+rect 119 55 130 89
+rect 164 55 175 89
+rect 119 47 175 55
+rect 205 47 284 131
+rect 314 119 366 131
+rect 400 131 408 153
+rect 566 153 620 165
+rect 400 119 423 131
+rect 314 47 423 119
+rect 453 89 512 131
+rect 453 55 466 89
+rect 500 55 512 89
+rect 453 47 512 55
+rect 566 119 578 153
+rect 612 131 620 153
+rect 820 131 871 177
+rect 612 119 635 131
+rect 566 47 635 119
+rect 665 89 775 131
+rect 665 55 678 89
+rect 712 55 775 89
+rect 665 47 775 55
+rect 805 89 871 131
+rect 805 55 816 89
+rect 850 55 871 89
+rect 805 47 871 55
+rect 901 89 958 177
+rect 901 55 912 89
+rect 946 55 958 89
+rect 901 47 958 55
 << pdiff >>
-rect 32 475 89 497
-rect 32 441 44 475
-rect 78 441 89 475
-rect 32 407 89 441
+rect 32 407 89 497
 rect 32 373 44 407
 rect 78 373 89 407
 rect 32 297 89 373
-rect 119 297 215 497
-rect 245 475 301 497
-rect 245 441 256 475
-rect 290 441 301 475
-rect 245 407 301 441
-rect 245 373 256 407
-rect 290 373 301 407
-rect 245 297 301 373
-rect 331 475 427 497
-rect 331 441 342 475
-rect 376 441 427 475
-rect 331 407 427 441
-rect 331 373 342 407
-rect 376 373 427 407
-rect 331 297 427 373
-rect 457 297 560 497
-rect 590 475 647 497
-rect 590 441 601 475
-rect 635 441 647 475
-rect 590 407 647 441
-rect 590 373 601 407
-rect 635 373 647 407
-rect 590 297 647 373
-rect 728 475 785 497
-rect 728 441 740 475
-rect 774 441 785 475
-rect 728 407 785 441
-rect 728 373 740 407
-rect 774 373 785 407
-rect 728 297 785 373
-rect 815 475 872 497
-rect 815 441 826 475
-rect 860 441 872 475
-rect 815 407 872 441
-rect 815 373 826 407
-rect 860 373 872 407
-rect 815 297 872 373
-rect 926 475 983 497
-rect 926 441 938 475
-rect 972 441 983 475
-rect 926 407 983 441
-rect 926 373 938 407
-rect 972 373 983 407
-rect 926 297 983 373
-rect 1013 475 1070 497
-rect 1013 441 1024 475
-rect 1058 441 1070 475
-rect 1013 407 1070 441
-rect 1013 373 1024 407
-rect 1058 373 1070 407
-rect 1013 297 1070 373
+rect 119 475 175 497
+rect 119 441 130 475
+rect 164 441 175 475
+rect 119 297 175 441
+rect 205 297 284 497
+rect 314 339 423 497
+rect 314 305 366 339
+rect 400 305 423 339
+rect 314 297 423 305
+rect 453 297 635 497
+rect 665 475 775 497
+rect 665 441 678 475
+rect 712 441 775 475
+rect 665 297 775 441
+rect 805 475 871 497
+rect 805 441 816 475
+rect 850 441 871 475
+rect 805 297 871 441
+rect 901 475 958 497
+rect 901 441 912 475
+rect 946 441 958 475
+rect 901 407 958 441
+rect 901 373 912 407
+rect 946 373 958 407
+rect 901 297 958 373
 << ndiffc >>
-rect 938 135 972 169
-rect 44 67 78 101
-rect 256 67 290 101
-rect 342 67 376 101
-rect 468 67 502 101
-rect 601 67 635 101
-rect 826 67 860 101
-rect 938 67 972 101
-rect 1024 135 1058 169
-rect 1024 67 1058 101
+rect 44 89 78 123
+rect 130 55 164 89
+rect 366 119 400 153
+rect 466 55 500 89
+rect 578 119 612 153
+rect 678 55 712 89
+rect 816 55 850 89
+rect 912 55 946 89
 << pdiffc >>
-rect 44 441 78 475
 rect 44 373 78 407
-rect 256 441 290 475
-rect 256 373 290 407
-rect 342 441 376 475
-rect 342 373 376 407
-rect 601 441 635 475
-rect 601 373 635 407
-rect 740 441 774 475
-rect 740 373 774 407
-rect 826 441 860 475
-rect 826 373 860 407
-rect 938 441 972 475
-rect 938 373 972 407
-rect 1024 441 1058 475
-rect 1024 373 1058 407
+rect 130 441 164 475
+rect 366 305 400 339
+rect 678 441 712 475
+rect 816 441 850 475
+rect 912 441 946 475
+rect 912 373 946 407
 << poly >>
 rect 89 497 119 523
-rect 215 497 245 523
-rect 301 497 331 523
-rect 427 497 457 523
-rect 560 497 590 523
-rect 785 497 815 523
-rect 983 497 1013 523
+rect 175 497 205 523
+rect 284 497 314 523
+rect 423 497 453 523
+rect 635 497 665 523
+rect 775 497 805 523
+rect 871 497 901 523
 rect 89 265 119 297
-rect 215 265 245 297
-rect 301 265 331 297
-rect 427 265 457 297
-rect 37 249 119 265
-rect 37 215 47 249
-rect 81 215 119 249
-rect 37 199 119 215
-rect 161 249 331 265
-rect 161 215 171 249
-rect 205 215 331 249
-rect 161 199 331 215
-rect 373 249 457 265
-rect 373 215 383 249
-rect 417 215 457 249
-rect 373 199 457 215
+rect 175 265 205 297
+rect 284 265 314 297
+rect 423 265 453 297
+rect 635 265 665 297
+rect 775 265 805 297
+rect 871 265 901 297
+rect 34 249 205 265
+rect 34 215 44 249
+rect 78 215 205 249
+rect 34 199 205 215
+rect 272 249 326 265
+rect 272 215 282 249
+rect 316 215 326 249
+rect 272 199 326 215
+rect 423 249 533 265
+rect 423 215 489 249
+rect 523 215 533 249
+rect 423 199 533 215
+rect 635 249 717 265
+rect 635 215 673 249
+rect 707 215 717 249
+rect 635 199 717 215
+rect 763 249 817 265
+rect 763 215 773 249
+rect 807 215 817 249
+rect 763 199 817 215
+rect 859 249 913 265
+rect 859 215 869 249
+rect 903 215 913 249
+rect 859 199 913 215
 rect 89 131 119 199
-rect 215 131 245 199
-rect 301 131 331 199
-rect 427 131 457 199
-rect 560 265 590 297
-rect 785 265 815 297
-rect 983 265 1013 297
-rect 560 249 644 265
-rect 560 215 600 249
-rect 634 215 644 249
-rect 560 199 644 215
-rect 731 249 815 265
-rect 731 215 741 249
-rect 775 215 815 249
-rect 731 199 815 215
-rect 929 249 1013 265
-rect 929 215 939 249
-rect 973 215 1013 249
-rect 929 199 1013 215
-rect 560 131 590 199
-rect 785 131 815 199
-rect 983 177 1013 199
+rect 175 131 205 199
+rect 284 131 314 199
+rect 423 131 453 199
+rect 635 131 665 199
+rect 775 131 805 199
+rect 871 177 901 199
 rect 89 21 119 47
-rect 215 21 245 47
-rect 301 21 331 47
-rect 427 21 457 47
-rect 560 21 590 47
-rect 785 21 815 47
-rect 983 21 1013 47
+rect 175 21 205 47
+rect 284 21 314 47
+rect 423 21 453 47
+rect 635 21 665 47
+rect 775 21 805 47
+rect 871 21 901 47
 << polycont >>
-rect 47 215 81 249
-rect 171 215 205 249
-rect 383 215 417 249
-rect 600 215 634 249
-rect 741 215 775 249
-rect 939 215 973 249
+rect 44 215 78 249
+rect 282 215 316 249
+rect 489 215 523 249
+rect 673 215 707 249
+rect 773 215 807 249
+rect 869 215 903 249
 << locali >>
 rect 0 527 29 561
 rect 63 527 121 561
@@ -221,85 +179,70 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
-rect 983 527 1041 561
-rect 1075 527 1104 561
-rect 44 475 78 527
-rect 44 407 78 441
-rect 44 357 78 373
-rect 256 475 290 491
-rect 256 407 290 441
-rect 256 333 290 373
-rect 47 249 81 265
-rect 121 259 155 323
-rect 342 475 376 491
-rect 601 475 635 527
-rect 740 475 774 491
-rect 342 407 376 441
-rect 585 441 601 475
-rect 635 441 651 475
-rect 585 407 651 441
-rect 585 373 601 407
-rect 635 373 651 407
-rect 740 407 774 441
-rect 342 333 376 373
-rect 740 333 774 373
-rect 342 299 774 333
-rect 826 475 860 491
-rect 938 475 972 527
-rect 1024 475 1075 491
-rect 826 407 860 441
-rect 922 441 938 475
-rect 972 441 988 475
-rect 922 407 988 441
-rect 922 373 938 407
-rect 972 373 988 407
-rect 1058 441 1075 475
-rect 1024 407 1075 441
-rect 1058 373 1075 407
-rect 826 333 860 373
-rect 121 249 221 259
-rect 121 215 171 249
-rect 205 215 221 249
-rect 47 199 81 215
-rect 44 101 78 117
-rect 44 17 78 67
-rect 256 101 290 299
-rect 367 249 523 255
-rect 367 215 383 249
-rect 417 215 523 249
-rect 581 249 707 255
-rect 581 215 600 249
-rect 634 215 707 249
-rect 741 249 775 265
-rect 741 199 775 215
-rect 826 249 860 299
-rect 1024 249 1075 373
-rect 826 215 939 249
-rect 973 215 989 249
-rect 1024 215 1032 249
-rect 1066 215 1075 249
-rect 256 51 290 67
-rect 342 135 635 169
-rect 342 101 376 135
-rect 601 101 635 135
-rect 452 67 468 101
-rect 502 67 518 101
-rect 342 51 376 67
-rect 468 17 502 67
-rect 601 51 635 67
-rect 826 101 860 215
-rect 1024 169 1075 215
-rect 922 135 938 169
-rect 972 135 988 169
-rect 922 101 988 135
-rect 922 67 938 101
-rect 972 67 988 101
-rect 1058 135 1075 169
-rect 1024 101 1075 135
-rect 1058 67 1075 101
-rect 826 51 860 67
-rect 938 17 972 67
-rect 1024 51 1075 67
+rect 983 527 1012 561
+rect 130 475 164 527
+rect 816 475 850 527
+rect 912 475 983 491
+rect 114 441 130 475
+rect 164 441 180 475
+rect 214 441 678 475
+rect 712 441 728 475
+rect 800 441 816 475
+rect 850 441 866 475
+rect 946 441 983 475
+rect 214 407 248 441
+rect 912 407 983 441
+rect 28 373 44 407
+rect 78 373 248 407
+rect 282 373 912 407
+rect 946 373 983 407
+rect 28 249 232 255
+rect 282 249 316 373
+rect 912 339 983 373
+rect 350 305 366 339
+rect 400 305 416 339
+rect 28 215 44 249
+rect 78 215 232 249
+rect 266 215 282 249
+rect 316 215 332 249
+rect 366 173 400 305
+rect 489 249 523 339
+rect 673 249 707 339
+rect 773 305 983 339
+rect 773 249 807 305
+rect 869 249 903 265
+rect 473 215 489 249
+rect 523 215 539 249
+rect 657 215 673 249
+rect 707 215 723 249
+rect 757 215 773 249
+rect 807 215 823 249
+rect 869 173 903 215
+rect 44 139 248 173
+rect 44 123 78 139
+rect 44 73 78 89
+rect 130 89 164 105
+rect 130 17 164 55
+rect 214 85 248 139
+rect 350 153 903 173
+rect 350 119 366 153
+rect 400 139 578 153
+rect 400 119 416 139
+rect 562 119 578 139
+rect 612 139 903 153
+rect 612 119 628 139
+rect 816 89 850 105
+rect 937 89 983 305
+rect 450 85 466 89
+rect 214 55 466 85
+rect 500 85 516 89
+rect 662 85 678 89
+rect 500 55 678 85
+rect 712 55 728 89
+rect 214 51 728 55
+rect 896 55 912 89
+rect 946 55 983 89
+rect 816 17 850 55
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -311,8 +254,7 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1041 17
-rect 1075 -17 1104 17
+rect 983 -17 1012 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -325,12 +267,6 @@ rect 673 527 707 561
 rect 765 527 799 561
 rect 857 527 891 561
 rect 949 527 983 561
-rect 1041 527 1075 561
-rect 47 215 81 249
-rect 256 299 290 333
-rect 826 299 860 333
-rect 741 215 775 249
-rect 1032 215 1066 249
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -342,9 +278,8 @@ rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
-rect 1041 -17 1075 17
 << metal1 >>
-rect 0 561 1104 592
+rect 0 561 1012 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -356,26 +291,9 @@ rect 615 527 673 561
 rect 707 527 765 561
 rect 799 527 857 561
 rect 891 527 949 561
-rect 983 527 1041 561
-rect 1075 527 1104 561
-rect 0 496 1104 527
-rect 244 333 872 339
-rect 244 299 256 333
-rect 290 299 826 333
-rect 860 299 872 333
-rect 244 293 872 299
-rect 41 249 87 261
-rect 41 215 47 249
-rect 81 215 87 249
-rect 41 156 87 215
-rect 735 249 1078 261
-rect 735 215 741 249
-rect 775 215 1032 249
-rect 1066 215 1078 249
-rect 735 203 1078 215
-rect 735 156 781 203
-rect 41 110 781 156
-rect 0 17 1104 48
+rect 983 527 1012 561
+rect 0 496 1012 527
+rect 0 17 1012 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -387,33 +305,32 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1041 17
-rect 1075 -17 1104 17
-rect 0 -48 1104 -17
+rect 983 -17 1012 17
+rect 0 -48 1012 -17
 << labels >>
-rlabel locali 121 289 155 323 0 A
+rlabel locali 28 215 232 255 0 A
 port 1 nsew signal input
-rlabel locali 397 221 431 255 0 B
+rlabel locali 489 215 523 339 0 B
 port 2 nsew signal input
-rlabel locali 581 221 615 255 0 C
+rlabel locali 673 215 707 339 0 C
 port 3 nsew signal input
-rlabel metal1 0 -48 1104 48 0 VGND
+rlabel metal1 0 -48 1012 48 0 VGND
 port 4 nsew ground bidirectional abutment
 rlabel pwell 121 50 155 80 0 VNB
 port 5 nsew ground bidirectional
 rlabel nwell 121 400 155 430 0 VPB
 port 6 nsew power bidirectional
-rlabel metal1 0 496 1104 592 0 VPWR
+rlabel metal1 0 496 1012 592 0 VPWR
 port 7 nsew power bidirectional abutment
-rlabel locali 1041 289 1075 323 0 Z
+rlabel locali 937 289 983 491 0 Z
 port 8 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1104 544
+string FIXED_BBOX 0 0 1012 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
-string MASKHINTS_HVTP 0 250 1104 544
-string MASKHINTS_NPC 0 195 1104 269
-string MASKHINTS_NSDM 0 -38 1104 203
-string MASKHINTS_PSDM 0 271 1104 582
+string MASKHINTS_HVTP 0 250 1012 544
+string MASKHINTS_NPC 0 195 1012 269
+string MASKHINTS_NSDM 0 -38 1012 203
+string MASKHINTS_PSDM 0 271 1012 582
 << end >>

@@ -229,9 +229,9 @@ module fu_th33w2_1 (
     fu_th33w2_1_udp state (Z, A, B, C);
 
     specify
-        (A => Z) = (0.256, 0.310);
-        (B => Z) = (0.245, 0.357);
-        (C => Z) = (0.255, 0.367);
+        (A => Z) = (0.231, 0.316);
+        (B => Z) = (0.203, 0.256);
+        (C => Z) = (0.221, 0.302);
     endspecify
 endmodule
 `endcelldefine
