@@ -70,7 +70,7 @@ The table below sets each logic cell beside its kit twin at tt_025C_1v80, at an 
 The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and options as the furow cells.
 The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which signoff's rebuilt check holds to the Liberty written in the same run, and the twin's from build/lib/kit/kit_twins__tt_025C_1v80.lib.
 The ratio row gives the furow figure over the twin's.
-The table was written by `make datasheet` from the Liberty of commit 7270376, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
+The table was written by `make datasheet` from the Liberty of commit 5ec73e6, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
 The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
 
 The arcs are A to Y for the inverters and A to Z for the furow gates, with the rise table under the side states in which A raises Z (B for fu_th22_1, B and C unequal for fu_th23_1, B or C for fu_th33w2_1) and the fall table under B and C low.
@@ -163,7 +163,7 @@ Icarus Verilog runs it on the cells' Verilog models in every run of the tests (t
 OpenROAD-flow-scripts places and routes the block on a platform that `make` writes from sky130hd under build/platform/source, with fu_tap as the tap cell, fu_fill as the filler, OR_SEED 7 and a core utilisation of 50%.
 Synthesis only copies the structural netlist, and the repair steps that would need a buffer cell are switched off, because the library has no buffer yet.
 The flow's tapcell command placed no tap on rows as short as these, so the platform's tap script places fu_tap at both ends of each row and at most 15 um apart.
-The instance counts of the routed block are below (build/block/source/cells.txt of the same run as the budgets in section 7).
+The instance counts of the routed block are below, from build/block/source/cells.txt of a build of commit 5ec73e6.
 
 ============  =========
 Cell          Instances
@@ -183,32 +183,37 @@ The stage times below were measured by `.ci/run` on clean clones, each once on a
 Commit f52fa4d holds the four cells, the block, the check harness and the eight fault entries of the six release 1 faults.
 Commit 0c1cece adds the kit twins, their characterisation (the stage kit twins) and the whole run of signoff/kit.toml.
 Commit 898b7fb adds fu_th23_1 and fu_th33w2_1, the carry-chain block and the kit twin o21a_1.
-The source configuration ended in SIGNOFF PASS in all six runs, and from 0c1cece on the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
-The 8-core run of 898b7fb began while two layout-search processes left from drawing the new cells still ran, and they were stopped about two minutes in, so its views, extraction and characterisation times are high.
+The source configuration ended in SIGNOFF PASS in all eight runs, and from 0c1cece on the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
+Commit 1ea5289 adds the retargeter, the target library of four cells (the stage target library builds it with `make LIBRARY=target`) and the whole run of signoff/target.toml, which ended in SIGNOFF OPEN on its one pending row (section 8).
+Layout-search processes left from drawing the new cells shared the machine with the 8-core run of 898b7fb for its first two minutes, with its 2-core run for most of its length (they were not bound to the two cores of that run), and with the 8-core run of 1ea5289 for its first five minutes, so those three columns are high, most of all in characterisation and kit twins.
+During the 2-core run of 1ea5289 other work ran only bound to the other six cores, so that column is the one to plan by.
 
-==================  ===========  ===========  ===========  ===========  ===========  ===========
-Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2
-==================  ===========  ===========  ===========  ===========  ===========  ===========
-views               2            1            1            2            2            3
-implant check       0            1            0            0            0            0
-extraction          4            5            3            8            10           16
-characterisation    36           85           28           65           95           466
-kit twins                                     88           220          95           935
-routed block        68           50           51           49           53           124
-build (rest)        1            0            0            0            0            0
-tests               227          222          186          234          273          281
-report              9            9            7            10           11           9
-signoff             53           85           41           95           113          135
-signoff, kit twins                            8            11           13           18
-total               401          458          413          694          665          1988
-build/ (MB)         24           24           28           28           56           56
-==================  ===========  ===========  ===========  ===========  ===========  ===========
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2   1ea5289, 8   1ea5289, 2
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+views               2            1            1            2            2            3            2            3
+implant check       0            1            0            0            0            0            0            0
+extraction          4            5            3            8            10           16           11           13
+characterisation    36           85           28           65           95           466          262          301
+kit twins                                     88           220          95           935          111          326
+routed block        68           50           51           49           53           124          63           56
+build (rest)        1            0            0            0            0            0            0            0
+target library                                                                                    33           79
+target implants                                                                                   0            0
+tests               227          222          186          234          273          281          241          257
+report              9            9            7            10           11           9            9            8
+signoff             53           85           41           95           113          135          68           115
+signoff, kit twins                            8            11           13           18           9            15
+signoff, target                                                                                   13           24
+total               401          458          413          694          665          1988         822          1197
+build/ (MB)         24           24           28           28           56           56           62           62
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 Times are wall seconds, and the column heads give the commit and the number of cores.
-In the 2-core run of 898b7fb, characterisation of the six furow cells at two corners took about 15 core-minutes, most of it for the three-input gates, and the five kit twins about 31 core-minutes, because maj3_1, or3_1, a21o_1 and o21a_1 have three inputs each and their ss decks run long.
-The routed block of 32 logic cells took 53 s on eight cores and 124 s on two.
+In the 2-core run of 1ea5289, characterisation of the six furow cells at two corners took about 10 core-minutes, most of it for the three-input gates, and the five kit twins about 11 core-minutes, because maj3_1, or3_1, a21o_1 and o21a_1 have three inputs each and their ss decks run long.
+The routed block of 32 logic cells took 56 s on two cores, and the target library of four cells 79 s, of which retargeting takes under a second.
 The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulation of tests/ratios.test.
-A whole run on two cores took 33 minutes, inside the 60 minutes allowed, and the kit twins are the stage to watch as the cell list grows.
+A whole run on two cores took 20 minutes, inside the 60 minutes allowed, and characterisation and the kit twins are the stages to watch as the cell list grows.
 
 8 Target library
 ================
