@@ -239,11 +239,12 @@ layer outside the known list                    unknown_layer_refused
 table missing, garbled or cut off               missing_table_refused, garbled_table_refused, truncated_table_refused
 x deltas off a whole number of sites            x_deltas_off_sites_refused
 y deltas short of 0.61                          y_deltas_short_refused
-pdiff less than 0.18 inside the target nwell    y_delta_at_top_refused
+pdiff less than 0.18 inside the target nwell    y_delta_at_top_refused, pdiff_just_under_nwell_limit
+ndiff less than 0.34 below the target nwell     ndiff_past_nwell_limit_refused
 source outline off the template                 outline_off_template_refused
 ==============================================  =====================================================================
 
-A cut on a gate's right edge, 0.005 um left of its left edge, through a rail mcon (which is redrawn) or in a window of one grid step is accepted, and the tests hold each of these too.
+A cut on a gate's right edge, 0.005 um left of its left edge, through a rail mcon (which is redrawn) or in a window of one grid step is accepted, as is a table that leaves the NMOS exactly 0.34 below the target nwell, and the tests hold each of these too.
 
 The x cuts of every table add 0.01 um before the first li1 track, 0.02 um between each pair of tracks and 0.01 um after the last, so every source track lands on its target track.
 In y, a row of pins at 1.19 lands on the target track at 1.295 when the cuts below it add 0.105 um, and the PMOS must rise by at least 0.355 um for the target nwell at 1.66 to enclose it by 0.18.

@@ -289,3 +289,13 @@ check::case snap_smaller_pad_up {
 check::case pdiff_just_under_nwell_limit {
     refused pdiff_short pdiff_short {pdiff .* starts at y = 1.835, less than 0.18 inside the target nwell}
 }
+
+# The NMOS of fu_inv_1 ends at 0.885 and must stay 0.34 below the target
+# nwell at 1.66, so it may rise by 0.435 and not by 0.44.
+check::case ndiff_at_nwell_limit_accepted {
+    accepted ndiff_at ndiff_at_limit
+}
+
+check::case ndiff_past_nwell_limit_refused {
+    refused ndiff_over ndiff_over_limit {ndiff .* ends at y = 1.325, less than 0.34 below the target nwell}
+}
