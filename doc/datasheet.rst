@@ -183,31 +183,31 @@ The stage times below were measured by `.ci/run` on clean clones, each once on a
 Commit f52fa4d holds the four cells, the block, the check harness and the eight fault entries of the six release 1 faults.
 Commit 0c1cece adds the kit twins, their characterisation (the stage kit twins) and the whole run of signoff/kit.toml.
 Commit 898b7fb adds fu_th23_1 and fu_th33w2_1, the carry-chain block and the kit twin o21a_1.
-The source configuration ended in SIGNOFF PASS in all eight runs, and from 0c1cece on the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
+The source configuration ended in SIGNOFF PASS in all nine runs, and from 0c1cece on the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
 Commit 1ea5289 adds the retargeter, the target library of four cells (the stage target library builds it with `make LIBRARY=target`) and the whole run of signoff/target.toml, which ended in SIGNOFF OPEN on its one pending row (section 8).
 Layout-search processes left from drawing the new cells shared the machine with the 8-core run of 898b7fb for its first two minutes, with its 2-core run for most of its length (they were not bound to the two cores of that run), and with the 8-core run of 1ea5289 for its first five minutes, so those three columns are high, most of all in characterisation and kit twins.
-During the 2-core run of 1ea5289 other work ran only bound to the other six cores, so that column is the one to plan by.
+During the 2-core run of 1ea5289 other work ran only bound to the other six cores, and the machine ran nothing else during the 8-core run of 02b96e8, which holds the same stages as 1ea5289 with the redrawn fu_th33w2_1 and two more retargeter tests, so those two columns are the ones to plan by.
 
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2   1ea5289, 8   1ea5289, 2
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-views               2            1            1            2            2            3            2            3
-implant check       0            1            0            0            0            0            0            0
-extraction          4            5            3            8            10           16           11           13
-characterisation    36           85           28           65           95           466          262          301
-kit twins                                     88           220          95           935          111          326
-routed block        68           50           51           49           53           124          63           56
-build (rest)        1            0            0            0            0            0            0            0
-target library                                                                                    33           79
-target implants                                                                                   0            0
-tests               227          222          186          234          273          281          241          257
-report              9            9            7            10           11           9            9            8
-signoff             53           85           41           95           113          135          68           115
-signoff, kit twins                            8            11           13           18           9            15
-signoff, target                                                                                   13           24
-total               401          458          413          694          665          1988         822          1197
-build/ (MB)         24           24           28           28           56           56           62           62
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2   1ea5289, 8   1ea5289, 2   02b96e8, 8
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+views               2            1            1            2            2            3            2            3            1
+implant check       0            1            0            0            0            0            0            0            0
+extraction          4            5            3            8            10           16           11           13           4
+characterisation    36           85           28           65           95           466          262          301          75
+kit twins                                     88           220          95           935          111          326          85
+routed block        68           50           51           49           53           124          63           56           47
+build (rest)        1            0            0            0            0            0            0            0            0
+target library                                                                                    33           79           23
+target implants                                                                                   0            0            0
+tests               227          222          186          234          273          281          241          257          239
+report              9            9            7            10           11           9            9            8            9
+signoff             53           85           41           95           113          135          68           115          58
+signoff, kit twins                            8            11           13           18           9            15           7
+signoff, target                                                                                   13           24           13
+total               401          458          413          694          665          1988         822          1197         562
+build/ (MB)         24           24           28           28           56           56           62           62           62
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 Times are wall seconds, and the column heads give the commit and the number of cores.
 In the 2-core run of 1ea5289, characterisation of the six furow cells at two corners took about 10 core-minutes, most of it for the three-input gates, and the five kit twins about 11 core-minutes, because maj3_1, or3_1, a21o_1 and o21a_1 have three inputs each and their ss decks run long.
