@@ -3,8 +3,7 @@
 # ==============================================================================
 # Usage: tclsh harness/pin_crossings.tcl TEMPLATE LEF [CELL ...]
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here lef.tcl]
+source [file join [file dirname [file normalize [info script]]] lef.tcl]
 
 namespace eval crossings {}
 

@@ -4,6 +4,7 @@
 
 RETARGET_OUT     := build/target/mag
 RETARGET_SOURCES := $(wildcard retarget/*.tcl) tcl/files.tcl tech/units.tcl \
+                    harness/pin_crossings.tcl harness/lef.tcl \
                     tech/source.tcl tech/target.tcl tech/target.rules
 
 .PHONY: retarget

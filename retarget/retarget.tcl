@@ -27,7 +27,7 @@ proc option {options name default} {
 namespace eval retarget {}
 
 proc retarget::main {argv} {
-    global root here
+    global root
     if {[llength $argv] < 2 || [llength $argv] % 2} {
         fail "usage: tclsh retarget/retarget.tcl stretch|windows CELL \[-out FOLDER\]"
     }

@@ -2,6 +2,8 @@
 # snap.tcl : pins grown onto two li1 track crossings
 # ==============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] harness pin_crossings.tcl]
+
 namespace eval snap {
     # Layers that carry li1: the wire and every contact to or from it
     variable li1_layers {locali viali ndiffc pdiffc polycont psubdiffcont nsubdiffcont}
@@ -19,36 +21,6 @@ proc snap::gaps {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
     return [list [expr {max(0, max($bx1 - $ax2, $ax1 - $bx2))}] [expr {max(0, max($by1 - $ay2, $ay1 - $by2))}]]
-}
-
-# True when the rectangles together cover the box.
-proc snap::covered {box rects} {
-    lassign $box bx1 by1 bx2 by2
-    set xs [list $bx1 $bx2]
-    set ys [list $by1 $by2]
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        foreach x [list $x1 $x2] { if {$x > $bx1 && $x < $bx2} { lappend xs $x } }
-        foreach y [list $y1 $y2] { if {$y > $by1 && $y < $by2} { lappend ys $y } }
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
-        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
-            set cx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
-            set cy [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
-            set inside 0
-            foreach rect $rects {
-                lassign $rect x1 y1 x2 y2
-                if {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2} {
-                    set inside 1
-                    break
-                }
-            }
-            if {!$inside} { return 0 }
-        }
-    }
-    return 1
 }
 
 # ---- nets -------------------------------------------------------------------
@@ -118,7 +90,7 @@ proc snap::boxes {template width height} {
 proc snap::crossings {rects boxes} {
     set found {}
     foreach box $boxes {
-        if {[covered $box $rects]} {
+        if {[crossings::covered $box $rects]} {
             lappend found $box
         }
     }

@@ -299,3 +299,32 @@ check::case ndiff_at_nwell_limit_accepted {
 check::case ndiff_past_nwell_limit_refused {
     refused ndiff_over ndiff_over_limit {ndiff .* ends at y = 1.325, less than 0.34 below the target nwell}
 }
+
+# ==============================================================================
+# Unreadable inputs
+# ==============================================================================
+check::case truncated_layout_refused {
+    refused truncated_layout good {no << end >>} [list "<< end >>\n" ""]
+}
+
+check::case garbled_layout_line_refused {
+    refused garbled_layout good {unreadable line in << ndiff >>} [list "rect 46 161 105 177" "rect 46 161 1O5 177"]
+}
+
+check::case site_lef_without_template_fails {
+    set out [file join $scratch site fu_unit.lef]
+    lassign [check::run tclsh [file join $root retarget site_lef.tcl] [file join $scratch nokit.tcl] $out] code output
+    check::expect {$code != 0} "a site LEF was written from a missing template"
+    check::expect {![file exists $out]} "a site LEF was left behind"
+}
+
+# The site of the target template, 0.48 by 3.33 um, as tech/target.tcl holds it.
+check::case site_lef_of_target {
+    set out [file join $scratch site fu_unit.lef]
+    lassign [check::run tclsh [file join $root retarget site_lef.tcl] [file join $root tech target.tcl] $out] code output
+    check::expect {$code == 0} "site_lef failed: $output"
+    set text [files::read $out]
+    check::expect {[regexp -line {^SITE fu_unit$} $text]} "no SITE fu_unit"
+    check::expect {[regexp -line {^  SIZE 0\.480 BY 3\.330 ;$} $text]} "wrong size: $text"
+    check::expect {[regexp -line {^  SYMMETRY Y ;$} $text] && [regexp -line {^  CLASS CORE ;$} $text]} "wrong class or symmetry"
+}
