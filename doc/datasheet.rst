@@ -95,8 +95,8 @@ fu_th22_1 rises in 0.83 and falls in 0.50 of the time of maj3_1 with its output 
 It costs 1.12 times the area and draws the same energy, while each input drives four gates of the set, reset and hold networks (two NMOS of 0.60 um and two PMOS of 1.0 um, against four devices of 0.42 um in maj3_1), which gives 1.56 times the input capacitance.
 
 fu_th23_1 takes 0.89 of the area of its three-cell twin, 0.62 of its energy and 0.90 of its input capacitance, and falls in 0.59 of its time, since the twin's fall passes two cells and the slow or3_1.
-It rises 7% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
-fu_th33w2_1 compares with its twin in the same way, at 0.65 of its area, 0.50 of its energy, 0.85 of its input capacitance and 0.51 of its fall delay, and 1.03 times its rise delay; with no met1 inside, its Z carries 1.53 fF of wiring.
+It rises 7% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist of commit 61246e6 holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
+fu_th33w2_1 compares with its twin in the same way, at 0.65 of its area, 0.50 of its energy, 0.85 of its input capacitance and 0.51 of its fall delay, and 1.03 times its rise delay; with no met1 inside, its Z carries 1.53 fF of wiring in the same netlists.
 
 The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test).
 
@@ -257,5 +257,5 @@ With the committed tables every pin of the four target cells reaches two crossin
 The tests stretch fu_inv_1 with a table that leaves A on one crossing, which the snapper joins to the second one without touching Y, and fu_th22_1 with one that pushes B off its first track, whose pad towards A's column is stopped 0.16 um from A and logged.
 
 The four target cells pass every check of signoff/target.toml but routed, whose target block is the next step, and the TH22 sequence bench runs on the target netlist at both corners.
-Retargeting the four cells takes 0.35 s (`make LIBRARY=target retarget`, measured once on the build machine).
+Retargeting the four cells took 0.31 to 0.33 s in three runs of `make LIBRARY=target retarget` at commit 61246e6 on the otherwise idle build machine.
 fu_th23_1 and fu_th33w2_1 have no rule tables yet, and signoff/pending lists them.
