@@ -9,11 +9,26 @@ BLOCK_WORK     := $(BUILD)/block/flow
 BLOCK_RESULTS  := $(BLOCK_WORK)/results/$(LIBRARY)/$(BLOCK_DESIGN)/$(LIBRARY)
 BLOCK_FINAL    := $(BUILD)/block/$(LIBRARY)
 BLOCK_SIM      ?= $(BUILD)/block/sim
+
+# Each library rows the same every-cell netlist of the source library, on the
+# flow platform of the kit whose row it shares. The sky130hs platform's
+# KLayout technology maps no routing layer to a GDS layer of the kit (met1
+# lands on 5/0), so the target merge takes the sky130hd one, whose map is the
+# same process's.
+ifeq ($(LIBRARY),target)
+BLOCK_KIT      := $(FLOW_HOME)/platforms/sky130hs
+BLOCK_SITE     := $(BUILD)/lib/target/fu_unit.lef
+BLOCK_KLAYOUT  := $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
+else
 BLOCK_KIT      := $(FLOW_HOME)/platforms/sky130hd
+BLOCK_SITE     :=
+BLOCK_KLAYOUT  :=
+endif
 
 # ---- inputs -----------------------------------------------------------------
-BLOCK_NETLIST ?= $(BLOCK_SOURCE)/every.v
-BLOCK_BENCH   ?= $(BLOCK_SOURCE)/every_tb.v
+BLOCK_NETLIST ?= block/source/every.v
+BLOCK_BENCH   ?= block/source/every_tb.v
+BLOCK_SDC     := block/source/every.sdc
 BLOCK_LEF     ?= lib/$(LIBRARY)/furow_$(LIBRARY).lef
 BLOCK_LIB     ?= lib/$(LIBRARY)/furow_$(LIBRARY)__tt_025C_1v80.lib
 BLOCK_MODEL   ?= lib/$(LIBRARY)/furow_$(LIBRARY).v
@@ -31,10 +46,7 @@ BLOCK_FLOW = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
 
 .PHONY: block block-sim block-gds block-platform
 
-# The target platform and block come with the target library's next step.
-ifeq ($(LIBRARY),source)
 all: block
-endif
 
 block: $(BLOCK_FINAL)/6_final.odb $(BLOCK_FINAL)/6_final.gds
 
@@ -49,15 +61,16 @@ block-sim: $(BLOCK_BENCH) $(BLOCK_NETLIST) $(BLOCK_MODEL)
 # the command line. It leaves an unchanged platform untouched.
 $(BLOCK_PLATFORM)/config.mk: block-platform
 
-block-platform: block/platform.tcl tech/$(LIBRARY).tcl $(BLOCK_LEF)
+block-platform: block/platform.tcl tech/$(LIBRARY).tcl $(BLOCK_LEF) $(BLOCK_SITE)
 	tclsh block/platform.tcl -template tech/$(LIBRARY).tcl -kit $(BLOCK_KIT) \
-	    -out $(BLOCK_PLATFORM) -lef $(BLOCK_LEF) -lib "$(BLOCK_LIB)" -gds "$(BLOCK_GDS)"
+	    -out $(BLOCK_PLATFORM) -lef $(BLOCK_LEF) -lib "$(BLOCK_LIB)" -gds "$(BLOCK_GDS)" \
+	    $(if $(BLOCK_SITE),-site $(BLOCK_SITE)) $(if $(BLOCK_KLAYOUT),-klayout $(BLOCK_KLAYOUT))
 
 # ---- placed and routed block ------------------------------------------------
 # Every run starts from an empty flow folder. Only the final DEF is kept
 # beside the results, because the GDS merge below reads it.
 $(BLOCK_FINAL)/6_final.odb: $(BLOCK_PLATFORM)/config.mk $(BLOCK_SOURCE)/config.mk \
-                            $(BLOCK_SOURCE)/every.v $(BLOCK_SOURCE)/every.sdc \
+                            $(BLOCK_NETLIST) $(BLOCK_SDC) \
                             block/cells.tcl $(BLOCK_LEF) $(BLOCK_LIB)
 	rm -rf $(foreach part,logs objects reports results,$(BLOCK_WORK)/$(part)/$(LIBRARY))
 	mkdir -p $(BLOCK_FINAL)

@@ -2,7 +2,11 @@
 # platform.tcl : OpenROAD-flow-scripts platform for furow rows
 # ==============================================================================
 # Usage: tclsh block/platform.tcl -template TCL -kit DIR -out DIR
-#            -lef LEF -lib LIB -gds "GDS ..." [-fill CELL]
+#            -lef LEF -lib LIB -gds "GDS ..." [-fill CELL] [-site LEF] [-klayout LYT]
+# -site adds the SITE of that LEF to the platform's copy of the kit's
+# technology LEF, for rows on a site the kit does not define. -klayout takes
+# the KLayout technology of the GDS merge from another platform of the same
+# process (default: the kit platform's own).
 
 source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
 
@@ -32,7 +36,7 @@ proc same_tree {one two} {
 }
 
 # ---- options ----------------------------------------------------------------
-array set option {-template "" -kit "" -out "" -lef "" -lib "" -gds "" -fill fu_fill}
+array set option {-template "" -kit "" -out "" -lef "" -lib "" -gds "" -fill fu_fill -site "" -klayout ""}
 if {[llength $argv] % 2} {
     fail "options come in pairs"
 }
@@ -71,7 +75,34 @@ foreach part [list make_tracks.tcl fastroute.tcl setRC.tcl $kit_name.lyt] {
         fail "the kit platform $kit has no $part"
     }
 }
-if {![regexp -line "^SITE $template::site\\s*$" [files::read $techlef]]} {
+set lyt [expr {$option(-klayout) eq "" ? [file join $kit $kit_name.lyt] : $option(-klayout)}]
+if {![file readable $lyt]} {
+    fail "no KLayout technology at $lyt"
+}
+set tech [files::read $techlef]
+
+# ---- own site ---------------------------------------------------------------
+# The site goes in before the technology LEF's last line, so that OpenROAD
+# reads it with the layers, before any cell LEF.
+if {$option(-site) ne ""} {
+    if {![file readable $option(-site)]} {
+        fail "no site LEF at $option(-site)"
+    }
+    set pattern "(?w)^SITE $template::site\[ \t\]*\n.*?^END $template::site\[ \t\]*\n"
+    if {![regexp $pattern [files::read $option(-site)] block]} {
+        fail "$option(-site) defines no site $template::site"
+    }
+    if {[regexp -line "^SITE $template::site\\s*$" $tech]} {
+        fail "[file tail $techlef] defines the site $template::site already"
+    }
+    set end [string last "END LIBRARY" $tech]
+    if {$end < 0} {
+        fail "[file tail $techlef] has no END LIBRARY line"
+    }
+    set note "# SITE $template::site added by block/platform.tcl from $option(-site)\n"
+    set tech "[string range $tech 0 $end-1]$note$block\n[string range $tech $end end]"
+}
+if {![regexp -line "^SITE $template::site\\s*$" $tech]} {
     fail "[file tail $techlef] defines no site $template::site"
 }
 
@@ -240,9 +271,9 @@ set out [file normalize $option(-out)]
 set fresh $out.new
 file delete -force $fresh
 file mkdir [file join $fresh lef]
-file copy $techlef [file join $fresh lef]
+files::write [file join $fresh lef [file tail $techlef]] $tech
 file copy [file join $kit fastroute.tcl] [file join $kit setRC.tcl] $fresh
-file copy [file join $kit $kit_name.lyt] [file join $fresh $template::name.lyt]
+file copy $lyt [file join $fresh $template::name.lyt]
 files::write [file join $fresh config.mk]       "[banner config.mk $kit_name $template::name]\n$config"
 files::write [file join $fresh make_tracks.tcl] "[banner make_tracks.tcl $kit_name $template::name]\n$tracks"
 files::write [file join $fresh pdn.tcl]         "[banner pdn.tcl $kit_name $template::name]\n$pdn"

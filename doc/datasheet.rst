@@ -176,6 +176,27 @@ fu_tap        30
 fu_fill       249
 ============  =========
 
+The same netlist is placed and routed in target rows on a platform that `make LIBRARY=target` writes under build/target/platform/target.
+It takes the technology LEF of the flow's sky130hs platform with the site fu_unit added from lib/target/fu_unit.lef, the tracks of tech/target.tcl, fu_tap and fu_fill, OR_SEED 7 and a core utilisation of 75%, and names no kit cell.
+The core's corner snaps to the row grid, so its margin is one row (3.33 um).
+The same tap script places fu_tap at both ends of each row and at most 15 um apart, and each row segment between two taps must hold its cells whole.
+A square core gives rows of 53 sites and segments of 25, where a fu_th23_1 (17 sites) leaves 8 that no other logic cell fills, and detailed placement failed on three fu_th22_1.
+An aspect ratio of 0.8 gives 7 rows of 61 sites and segments of 29, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites, and the logic cells then fill 77.5% of the core, 82.4% with the taps.
+The sky130hs platform's KLayout technology maps no routing layer to the kit's GDS layers (met1 lands on 5/0), so the GDS merge of the target block uses the sky130hd one, whose map is the same.
+The testbench runs on the same netlist with the target library's Verilog models in every run of the tests.
+The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit COMMIT.
+
+============  =========
+Cell          Instances
+============  =========
+fu_th22_1     20
+fu_th23_1     4
+fu_th33w2_1   7
+fu_inv_1      2
+fu_tap        21
+fu_fill       75
+============  =========
+
 7 Budgets
 =========
 
@@ -253,9 +274,27 @@ fu_tap's n-tap is drawn 0.85 um tall in the source, and the whole y delta of its
 
 A pin under two target crossings is grown by a pad from one of its li1 shapes to the next track crossing.
 The nets are found from the cell's li1 and contact shapes, a pad that would come within the li1 spacing (0.17 um, tech/target.rules) of another net is not drawn, and every stop is logged with its gap in build/target/mag/CELL.snap, where a pin left under two crossings is written as a miss.
-With the committed tables every pin of the four target cells reaches two crossings from the cuts alone, so no pad is drawn.
+With the committed tables every pin of the six target cells reaches two crossings from the cuts alone, so no pad is drawn.
 The tests stretch fu_inv_1 with a table that leaves A on one crossing, which the snapper joins to the second one without touching Y, and fu_th22_1 with one that pushes B off its first track, whose pad towards A's column is stopped 0.16 um from A and logged.
 
-The four target cells pass every check of signoff/target.toml but routed, whose target block is the next step, and the TH22 sequence bench runs on the target netlist at both corners.
-Retargeting the four cells took 0.31 to 0.33 s in three runs of `make LIBRARY=target retarget` at commit 61246e6 on the otherwise idle build machine.
-fu_th23_1 and fu_th33w2_1 have no rule tables yet, and signoff/pending lists them.
+The tables of fu_th23_1 and fu_th33w2_1 follow fu_inv_1's, with one x cut in a free window between each pair of tracks and y cuts at 0.10, 1.40 and 2.60.
+Their pin rows at 1.19 land on the track at 1.295, and the cut at 1.40 lies in the free window from 1.245 to 1.48 below their PMOS.
+
+The six target cells pass every check of signoff/target.toml, the routed block of section 6 included, and the TH22, TH23 and TH33W2 sequence benches run on the target netlists at both corners.
+doc/retarget.rst, written by `make retarget-report` from the committed Liberty and LEF of both libraries, sets every cell beside its target twin at entry (3, 3) of the tt tables and gives the crossings of every target pin.
+At commit COMMIT every cell is 1.28 times the source area (3.33/2.72 x 0.48/0.46), the delays and transitions of the logic cells are 0 to 3% longer, their energy 1 to 3% higher and their input capacitance 2 to 5% higher, and every target pin has two or more crossings.
+
+The three faults of the retargeter are [[fault]] entries of signoff/target.toml, each a patch that the fault copy applies before it makes the target cells again, listed below.
+tests/retarget_faults.test applies each patch to a copy of the retargeter and its inputs and requires that the cell it names comes out different from the clean one.
+
+=============  =================================================================  ======================  ======
+Fault          Patch                                                              Must fail               Caught
+=============  =================================================================  ======================  ======
+dropped_shape  the stretch leaves out the end cap of fu_th22_1's first PMOS gate  drc, fu_th22_1, poly.8  yes
+pin_off_shape  the snapper moves fu_inv_1's pin A one track up, off its li1       lef, fu_inv_1, pins     yes
+rule_li3       fu_th22_1's table sets the li1 spacing to 0.165 um                 drc, fu_th22_1, li.3    no
+=============  =================================================================  ======================  ======
+
+The li.3 fault needs a cell whose pin growth the spacing stops, and no target cell grows a pin, so the patched table writes the same fu_th22_1 and DRC stays clean.
+It is listed in signoff/pending, and its case in tests/retarget_faults.test is a listed miss.
+Retargeting the six cells took TIME s in three runs of `make LIBRARY=target retarget` at commit COMMIT on the otherwise idle build machine.

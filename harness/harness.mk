@@ -59,3 +59,11 @@ endif
 # Rewrites the committed netgen reports in tests/cases/lvs from their patches.
 lvs-cases:
 	tclsh tests/cases/lvs/rebuild.tcl
+
+# ==============================================================================
+# retarget report
+# ==============================================================================
+.PHONY: retarget-report
+
+retarget-report:
+	tclsh harness/retarget_report.tcl doc/retarget.rst

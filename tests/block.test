@@ -36,6 +36,15 @@ check::case bench_passes {
     check::expect {$checks >= 400} "only $checks checks"
 }
 
+# The same netlist on the target library's Verilog models.
+check::case target_bench_passes {
+    lassign [simulate LIBRARY=target BLOCK_SIM=$::scratch/target_sim] code output
+    check::expect {$code == 0} "exit $code: [string range $output end-400 end]"
+    check::expect {[regexp -line {^PASS$} $output]} "no PASS line"
+    check::expect {[regexp {every_tb: 34 waves, (\d+) checks, 0 failed} $output -> checks]} "no summary line"
+    check::expect {[regexp {lib/target/furow_target\.v} $output]} "the target models were not read"
+}
+
 # ==============================================================================
 # Failures that must be reported
 # ==============================================================================

@@ -53,6 +53,66 @@ check::case platform_tracks_follow_template {
     expect_line $pdn {-layer met1 -width 0.48 -followpins$} pdn.tcl
 }
 
+# The target rows: the sky130hs technology LEF with the own site added before
+# its last line, and the KLayout technology of another platform.
+set hs     [file join $env(FLOW_HOME) platforms sky130hs]
+set hd_lyt [file join $kit sky130hd.lyt]
+set target [file join $scratch target]
+
+proc target_platform {out args} {
+    set options [dict merge [list -template tech/target.tcl -kit $::hs -out $out \
+        -lef [file join $::cases row_cells.lef] -lib cells.lib -gds "a.gds b.gds" \
+        -site [file join $::cases fu_unit.lef] -klayout $::hd_lyt] $args]
+    check::run tclsh block/platform.tcl {*}$options
+}
+
+check::case platform_adds_site {
+    lassign [target_platform $target] code output
+    check::expect {$code == 0} "refused: $output"
+    set tech [files::read [file join $target lef sky130_fd_sc_hs.tlef]]
+    set site [string first "SITE fu_unit" $tech]
+    check::expect {$site > 0} "no SITE fu_unit in the technology LEF"
+    check::expect {$site < [string last "END LIBRARY" $tech]} "the site comes after END LIBRARY"
+    check::expect {[regexp -line {^SITE unit\s*$} $tech]} "the kit's own site was lost"
+    set config [files::read [file join $target config.mk]]
+    expect_line $config {^export PLACE_SITE\s+= fu_unit$} config.mk
+    set tracks [files::read [file join $target make_tracks.tcl]]
+    expect_line $tracks {^make_tracks li1\s+-x_offset 0.24 -x_pitch 0.48 -y_offset 0.185 -y_pitch 0.37$} tracks
+    expect_line $tracks {^make_tracks met1\s+-x_offset 0.185 -x_pitch 0.37 -y_offset 0.185 -y_pitch 0.37$} tracks
+    check::expect {[files::read [file join $target target.lyt]] eq [files::read $::hd_lyt]} \
+        "the KLayout technology is not the one named"
+}
+
+check::case platform_without_site_refused {
+    set out [file join $scratch no_site]
+    lassign [platform $out -template tech/target.tcl -kit $hs] code output
+    check::expect {$code != 0} "rows on a site that no LEF defines were accepted"
+    check::expect {[regexp {defines no site fu_unit} $output]} "message: $output"
+}
+
+check::case platform_site_lef_without_site_refused {
+    set out [file join $scratch wrong_site]
+    lassign [target_platform $out -site [file join $cases row_cells.lef]] code output
+    check::expect {$code != 0} "a site LEF without fu_unit was accepted"
+    check::expect {[regexp {row_cells.lef defines no site fu_unit} $output]} "message: $output"
+}
+
+check::case platform_site_defined_twice_refused {
+    set out [file join $scratch twice]
+    set lef [file join $scratch unithd.lef]
+    files::write $lef "SITE unithd\n  CLASS CORE ;\n  SIZE 0.46 BY 2.72 ;\nEND unithd\n"
+    lassign [platform $out -site $lef] code output
+    check::expect {$code != 0} "a site that the kit defines was added again"
+    check::expect {[regexp {defines the site unithd already} $output]} "message: $output"
+}
+
+check::case platform_missing_klayout_refused {
+    set out [file join $scratch no_lyt]
+    lassign [target_platform $out -klayout [file join $scratch absent.lyt]] code output
+    check::expect {$code != 0} "a missing KLayout technology was accepted"
+    check::expect {[regexp {no KLayout technology} $output]} "message: $output"
+}
+
 proc expect_refused {name pattern args} {
     set out [file join $::scratch $name]
     lassign [platform $out {*}$args] code output

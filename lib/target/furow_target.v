@@ -115,5 +115,126 @@ module fu_th22_1 (
 endmodule
 `endcelldefine
 
+primitive fu_th23_1_udp (Z, A, B, C);
+    output Z;
+    input  A, B, C;
+    reg    Z;
+    table
+    //  A  B  C  :  Z  :  Z+
+        0  0  0  :  ?  :  0 ;
+        0  0  1  :  ?  :  - ;
+        0  0  x  :  0  :  - ;
+        0  1  0  :  ?  :  - ;
+        0  1  1  :  ?  :  1 ;
+        0  1  x  :  1  :  - ;
+        0  x  0  :  0  :  - ;
+        0  x  1  :  1  :  - ;
+        1  0  0  :  ?  :  - ;
+        1  0  1  :  ?  :  1 ;
+        1  0  x  :  1  :  - ;
+        1  1  0  :  ?  :  1 ;
+        1  1  1  :  ?  :  1 ;
+        1  1  x  :  ?  :  1 ;
+        1  x  0  :  1  :  - ;
+        1  x  1  :  ?  :  1 ;
+        1  x  x  :  1  :  - ;
+        x  0  0  :  0  :  - ;
+        x  0  1  :  1  :  - ;
+        x  1  0  :  1  :  - ;
+        x  1  1  :  ?  :  1 ;
+        x  1  x  :  1  :  - ;
+        x  x  1  :  1  :  - ;
+    endtable
+endprimitive
+
+`celldefine
+module fu_th23_1 (
+    Z, A, B, C
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    fu_th23_1_udp state (Z, A, B, C);
+
+    specify
+        (A => Z) = (0.286, 0.366);
+        (B => Z) = (0.305, 0.408);
+        (C => Z) = (0.294, 0.407);
+    endspecify
+endmodule
+`endcelldefine
+
+primitive fu_th33w2_1_udp (Z, A, B, C);
+    output Z;
+    input  A, B, C;
+    reg    Z;
+    table
+    //  A  B  C  :  Z  :  Z+
+        0  0  0  :  ?  :  0 ;
+        0  0  1  :  ?  :  - ;
+        0  0  x  :  0  :  - ;
+        0  1  0  :  ?  :  - ;
+        0  1  1  :  ?  :  - ;
+        0  1  x  :  ?  :  - ;
+        0  x  0  :  0  :  - ;
+        0  x  1  :  ?  :  - ;
+        0  x  x  :  0  :  - ;
+        1  0  0  :  ?  :  - ;
+        1  0  1  :  ?  :  1 ;
+        1  0  x  :  1  :  - ;
+        1  1  0  :  ?  :  1 ;
+        1  1  1  :  ?  :  1 ;
+        1  1  x  :  ?  :  1 ;
+        1  x  0  :  1  :  - ;
+        1  x  1  :  ?  :  1 ;
+        1  x  x  :  1  :  - ;
+        x  0  0  :  0  :  - ;
+        x  0  1  :  1  :  - ;
+        x  1  0  :  1  :  - ;
+        x  1  1  :  1  :  - ;
+        x  1  x  :  1  :  - ;
+        x  x  1  :  1  :  - ;
+    endtable
+endprimitive
+
+`celldefine
+module fu_th33w2_1 (
+    Z, A, B, C
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  B;
+    input  C;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    fu_th33w2_1_udp state (Z, A, B, C);
+
+    specify
+        (A => Z) = (0.236, 0.322);
+        (B => Z) = (0.207, 0.263);
+        (C => Z) = (0.226, 0.309);
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif

@@ -36,16 +36,17 @@ which ends with a line "N passed, N failed".
 `make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
 `make datasheet` writes the datasheet's tables in doc/tables/ from the committed views, the kit twins and the kit's files.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
-`make LIBRARY=target` stretches the cells that have a rule table in cells/rules into build/target/mag/ and builds the target library's views below build/target/, and `make LIBRARY=target update` copies them to lib/target/.
+`make LIBRARY=target` stretches every cell by its rule table in cells/rules into build/target/mag/, builds the target library's views below build/target/ and places and routes the same block in target rows, and `make LIBRARY=target update` copies the views to lib/target/.
+`make retarget-report` writes doc/retarget.rst, which sets each source cell beside its target twin, from the committed views of both libraries.
 Everything built lies below build/.
 
 ## 3 Sign-off
 
 The project needs the command `signoff`, installed on the build machine, as its sign-off tool.
-`signoff run signoff/source.toml` judges the built library and its routed block, `signoff run signoff/target.toml` judges the target library, and `signoff run signoff/kit.toml` judges the kit twins' Liberty against the kit's own tables and fresh ngspice runs.
+`signoff run signoff/source.toml` judges the built library and its routed block, `signoff run signoff/target.toml` judges the target library and its routed block, and `signoff run signoff/kit.toml` judges the kit twins' Liberty against the kit's own tables and fresh ngspice runs.
 Only a last line of SIGNOFF PASS is signed off.
 Items that are not met yet, and the cells, faults and steps not built yet, are listed in signoff/pending with their reasons.
-`.ci/run` installs what it needs, builds, runs the tests and the report, and runs the three configurations whole, the source one with its planted faults, on a clean clone.
+`.ci/run` installs what it needs, builds, runs the tests and the report, and runs the three configurations whole, the source and target ones with their planted faults, on a clean clone.
 It fails when any of them fails.
 
 ## 4 Tools
