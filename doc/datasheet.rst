@@ -184,7 +184,7 @@ A square core gives rows of 53 sites and segments of 25, where a fu_th23_1 (17 s
 An aspect ratio of 0.8 gives 7 rows of 61 sites and segments of 29, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites, and the logic cells then fill 77.5% of the core, 82.4% with the taps.
 The sky130hs platform's KLayout technology maps no routing layer to the kit's GDS layers (met1 lands on 5/0), so the GDS merge of the target block uses the sky130hd one, whose map is the same.
 The testbench runs on the same netlist with the target library's Verilog models in every run of the tests.
-The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit COMMIT.
+The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit 0ce65bb.
 
 ============  =========
 Cell          Instances
@@ -282,7 +282,7 @@ Their pin rows at 1.19 land on the track at 1.295, and the cut at 1.40 lies in t
 
 The six target cells pass every check of signoff/target.toml, the routed block of section 6 included, and the TH22, TH23 and TH33W2 sequence benches run on the target netlists at both corners.
 doc/retarget.rst, written by `make retarget-report` from the committed Liberty and LEF of both libraries, sets every cell beside its target twin at entry (3, 3) of the tt tables and gives the crossings of every target pin.
-At commit COMMIT every cell is 1.28 times the source area (3.33/2.72 x 0.48/0.46), the delays and transitions of the logic cells are 0 to 3% longer, their energy 1 to 3% higher and their input capacitance 2 to 5% higher, and every target pin has two or more crossings.
+At commit 0ce65bb every cell is 1.28 times the source area (3.33/2.72 x 0.48/0.46), the delays and transitions of the logic cells are 0 to 3% longer, their energy 1 to 3% higher and their input capacitance 2 to 5% higher, and every target pin has two or more crossings.
 
 The three faults of the retargeter are [[fault]] entries of signoff/target.toml, each a patch that the fault copy applies before it makes the target cells again, listed below.
 tests/retarget_faults.test applies each patch to a copy of the retargeter and its inputs and requires that the cell it names comes out different from the clean one.
@@ -297,4 +297,4 @@ rule_li3       fu_th22_1's table sets the li1 spacing to 0.165 um               
 
 The li.3 fault needs a cell whose pin growth the spacing stops, and no target cell grows a pin, so the patched table writes the same fu_th22_1 and DRC stays clean.
 It is listed in signoff/pending, and its case in tests/retarget_faults.test is a listed miss.
-Retargeting the six cells took TIME s in three runs of `make LIBRARY=target retarget` at commit COMMIT on the otherwise idle build machine.
+Retargeting the six cells took 0.92 to 1.03 s in three runs of `make LIBRARY=target retarget` at commit 0ce65bb on the otherwise idle build machine.
