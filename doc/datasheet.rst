@@ -181,7 +181,7 @@ It takes the technology LEF of the flow's sky130hs platform with the site fu_uni
 The core's corner snaps to the row grid, so its margin is one row (3.33 um).
 The same tap script places fu_tap at both ends of each row and at most 15 um apart, and each row segment between two taps must hold its cells whole.
 A square core gives rows of 53 sites and segments of 25, where a fu_th23_1 (17 sites) leaves 8 that no other logic cell fills, and detailed placement failed on three fu_th22_1.
-An aspect ratio of 0.8 gives 7 rows of 61 sites and segments of 29, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites, and the logic cells then fill 77.5% of the core, 82.4% with the taps.
+An aspect ratio of 0.8 gives 7 rows of 61 sites and segments of 29, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites, and the logic cells then fill 77.5% of the core (the floorplan report of the build of 0ce65bb), 82.4% with the taps.
 The sky130hs platform's KLayout technology maps no routing layer to the kit's GDS layers (met1 lands on 5/0), so the GDS merge of the target block uses the sky130hd one, whose map is the same.
 The testbench runs on the same netlist with the target library's Verilog models in every run of the tests.
 The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit 0ce65bb.
@@ -208,33 +208,37 @@ The source configuration ended in SIGNOFF PASS in all nine runs, and from 0c1cec
 Commit 1ea5289 adds the retargeter, the target library of four cells (the stage target library builds it with `make LIBRARY=target`) and the whole run of signoff/target.toml, which ended in SIGNOFF OPEN on its one pending row (section 8).
 Layout-search processes left from drawing the new cells shared the machine with the 8-core run of 898b7fb for its first two minutes, with its 2-core run for most of its length (they were not bound to the two cores of that run), and with the 8-core run of 1ea5289 for its first five minutes, so those three columns are high, most of all in characterisation and kit twins.
 During the 2-core run of 1ea5289 other work ran only bound to the other six cores, and the machine ran nothing else during the 8-core run of 02b96e8, which holds the same stages as 1ea5289 with the redrawn fu_th33w2_1 and two more retargeter tests, so those two columns are the ones to plan by.
+Commits 0ce65bb and f479fe3 add the rule tables of fu_th23_1 and fu_th33w2_1, so the target library holds all six cells, the target block (the stage target block places and routes it), the three target fault entries and the retarget report with its tests.
+The runs were made at f479fe3, and its target configuration ended in SIGNOFF OPEN on the one fault that is not caught (section 8) in both, the machine ran nothing else during its 8-core run, and during its 2-core run other work ran only bound to two of the other six cores.
 
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2   1ea5289, 8   1ea5289, 2   02b96e8, 8
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-views               2            1            1            2            2            3            2            3            1
-implant check       0            1            0            0            0            0            0            0            0
-extraction          4            5            3            8            10           16           11           13           4
-characterisation    36           85           28           65           95           466          262          301          75
-kit twins                                     88           220          95           935          111          326          85
-routed block        68           50           51           49           53           124          63           56           47
-build (rest)        1            0            0            0            0            0            0            0            0
-target library                                                                                    33           79           23
-target implants                                                                                   0            0            0
-tests               227          222          186          234          273          281          241          257          239
-report              9            9            7            10           11           9            9            8            9
-signoff             53           85           41           95           113          135          68           115          58
-signoff, kit twins                            8            11           13           18           9            15           7
-signoff, target                                                                                   13           24           13
-total               401          458          413          694          665          1988         822          1197         562
-build/ (MB)         24           24           28           28           56           56           62           62           62
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2   1ea5289, 8   1ea5289, 2   02b96e8, 8   f479fe3, 8   f479fe3, 2
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+views               2            1            1            2            2            3            2            3            1            1            3
+implant check       0            1            0            0            0            0            0            0            0            1            0
+extraction          4            5            3            8            10           16           11           13           4            6            17
+characterisation    36           85           28           65           95           466          262          301          75           120          340
+kit twins                                     88           220          95           935          111          326          85           127          381
+routed block        68           50           51           49           53           124          63           56           47           56           52
+build (rest)        1            0            0            0            0            0            0            0            0            0            0
+target block                                                                                                                             60           52
+target library                                                                                    33           79           23           127          325
+target implants                                                                                   0            0            0            1            0
+tests               227          222          186          234          273          281          241          257          239          307          272
+report              9            9            7            10           11           9            9            8            9            12           13
+signoff             53           85           41           95           113          135          68           115          58           86           115
+signoff, kit twins                            8            11           13           18           9            15           7            8            13
+signoff, target                                                                                   13           24           13           52           72
+total               401          458          413          694          665          1988         822          1197         562          964          1655
+build/ (MB)         24           24           28           28           56           56           62           62           62           76           76
+==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 Times are wall seconds, and the column heads give the commit and the number of cores.
 In the 2-core run of 1ea5289, characterisation of the six furow cells at two corners took about 10 core-minutes, most of it for the three-input gates, and the five kit twins about 11 core-minutes, because maj3_1, or3_1, a21o_1 and o21a_1 have three inputs each and their ss decks run long.
 The routed block of 32 logic cells took 56 s on two cores, and the target library of four cells 79 s, of which retargeting takes under a second.
+At f479fe3 on two cores the target library of six cells took 325 s, nearly all of it characterisation, and the target block 52 s.
 The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulation of tests/ratios.test.
-A whole run on two cores took 20 minutes, inside the 60 minutes allowed, and characterisation and the kit twins are the stages to watch as the cell list grows.
+A whole run on two cores took 28 minutes at f479fe3, inside the 60 minutes allowed, and the two characterisations and the kit twins are the stages to watch as the cell list grows.
 
 8 Target library
 ================
