@@ -10,8 +10,8 @@ BLOCK_RESULTS  := $(BLOCK_WORK)/results/$(LIBRARY)/$(BLOCK_DESIGN)/$(LIBRARY)
 BLOCK_FINAL    := $(BUILD)/block/$(LIBRARY)
 BLOCK_SIM      ?= $(BUILD)/block/sim
 
-# Each library rows the same every-cell netlist of the source library, on the
-# flow platform of the kit whose row it shares. The sky130hs platform's
+# Each library places and routes the source library's every-cell netlist, on
+# the flow platform of the kit whose row it shares. The sky130hs platform's
 # KLayout technology maps no routing layer to a GDS layer of the kit (met1
 # lands on 5/0), so the target merge takes the sky130hd one, whose map is the
 # same process's.

@@ -97,6 +97,13 @@ check::case platform_site_lef_without_site_refused {
     check::expect {[regexp {row_cells.lef defines no site fu_unit} $output]} "message: $output"
 }
 
+check::case platform_missing_site_lef_refused {
+    set out [file join $scratch absent_site]
+    lassign [target_platform $out -site [file join $scratch absent.lef]] code output
+    check::expect {$code != 0} "a missing site LEF was accepted"
+    check::expect {[regexp {no site LEF at} $output]} "message: $output"
+}
+
 check::case platform_site_defined_twice_refused {
     set out [file join $scratch twice]
     set lef [file join $scratch unithd.lef]
