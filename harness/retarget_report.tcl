@@ -15,7 +15,6 @@ namespace eval report {
 
 # ---- sources ------------------------------------------------------------------
 proc report::views {library} {
-    variable root
     variable corner
     return [dict create \
         liberty  lib/$library/furow_${library}__$corner.lib \
@@ -116,17 +115,9 @@ proc report::figures {library cells} {
     return $found
 }
 
-# Target over source for every figure that both give.
+# Target over source, by the datasheet's ratio, and of the least crossings.
 proc report::ratios {source target} {
-    set found [dict create]
-    dict for {key value} $target {
-        if {$key in {pins crossings} || ![dict exists $source $key]} continue
-        set other [dict get $source $key]
-        if {$other == 0} {
-            error "the source $key is zero, so no ratio can be given"
-        }
-        dict set found $key [expr {$value / $other}]
-    }
+    set found [datasheet::ratios [dict remove $target pins crossings] [dict remove $source pins crossings]]
     set low [dict get $source crossings]
     if {$low ne "" && $low > 0} {
         dict set found crossings [expr {double([dict get $target crossings]) / $low}]
