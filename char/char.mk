@@ -26,6 +26,10 @@ TWIN_CONFIG   := signoff/kit.toml
 TWIN_OUT      := $(BUILD)/lib/kit
 TWIN_LIBS     := $(CORNERS:%=$(TWIN_OUT)/kit_twins__%.lib)
 
+# The twins' arcs get one table for each side state, so the datasheet can
+# leave out the states that a fed-back twin never reaches.
+TWIN_OPTIONS  := -split 1
+
 # Each run is CELL/PIN, or CELL/leakage; cells without inputs have none.
 CHAR_RUNS := $(shell tclsh char/runs.tcl $(CHAR_TABLES) $(CELLS))
 TWIN_RUNS := $(shell tclsh char/runs.tcl $(TWIN_TABLES) $(TWIN_CELLS))
@@ -54,12 +58,12 @@ $(BUILD)/extracted/sky130_fd_sc_hd__%.spice: $(TWIN_CONFIG)
 
 # ---- ngspice runs -----------------------------------------------------------
 # One rule for each cell, corner and run, so make -j spreads the decks.
-# Arguments: cell, corner, run, folder of state tables.
+# Arguments: cell, corner, run, folder of state tables, further options.
 define char_run
 $(CHAR_RESULTS)/$(1)/$(2)/$(3)/result: $(BUILD)/extracted/$(1).spice $(4)/$(1).table \
                                        char/characterise.tcl $(CHAR_COMMON)
 	@echo "char   $(1) $(2) $(3)"
-	@tclsh char/characterise.tcl -cell $(1) -corner $(2) -pin $(3) -tables $(4) -netlist $$< -out $$(@D)
+	@tclsh char/characterise.tcl -cell $(1) -corner $(2) -pin $(3) -tables $(4) -netlist $$< -out $$(@D) $(5)
 endef
 
 char_cell = $(firstword $(subst /, ,$(1)))
@@ -68,7 +72,7 @@ char_pin  = $(lastword $(subst /, ,$(1)))
 $(foreach corner,$(CORNERS),$(foreach run,$(CHAR_RUNS),\
     $(eval $(call char_run,$(call char_cell,$(run)),$(corner),$(call char_pin,$(run)),$(CHAR_TABLES)))))
 $(foreach corner,$(CORNERS),$(foreach run,$(TWIN_RUNS),\
-    $(eval $(call char_run,$(call char_cell,$(run)),$(corner),$(call char_pin,$(run)),$(TWIN_TABLES)))))
+    $(eval $(call char_run,$(call char_cell,$(run)),$(corner),$(call char_pin,$(run)),$(TWIN_TABLES),$(TWIN_OPTIONS)))))
 
 # ---- Liberty ----------------------------------------------------------------
 # Arguments: Liberty file, corner, and the prefix (CHAR or TWIN) of the

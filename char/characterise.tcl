@@ -396,7 +396,7 @@ proc char::delivered {values prefix tag} {
 }
 
 # ---- timing results ---------------------------------------------------------
-proc char::timing_result {model corner pin runs values grid} {
+proc char::timing_result {model corner pin runs values grid split} {
     set vdd [dict get $corner vdd]
     set powered {}
     foreach supply [set char::power] {
@@ -450,6 +450,9 @@ proc char::timing_result {model corner pin runs values grid} {
             set node [char::node $output]
             set side_names [dict keys [dict get $case side]]
             set key [list $output [dict get $case edge] $edge]
+            if {$split} {
+                lappend key [dict values [dict get $case side]]
+            }
             set load [dict get $run load]
             set internal [expr {$edge eq "rise" ? $energy - $load * $vdd * $vdd : $energy}]
             dict lappend groups $key [list [dict get $run i] [dict get $run j] \
@@ -460,8 +463,9 @@ proc char::timing_result {model corner pin runs values grid} {
         incr number
     }
 
-    # arcs, one for each output edge; where several side states make the same
-    # edge, each entry takes the slowest of them
+    # arcs, one for each output edge, or with split one for each output edge
+    # and side state; where several side states share an arc, each entry
+    # takes the slowest of them
     set arcs {}
     set size_slews [llength [dict get $grid slews]]
     set size_loads [llength [dict get $grid loads]]
@@ -562,8 +566,11 @@ proc char::leakage_result {model corner deck values} {
 proc char::characterise {arguments} {
     variable root
     set options [char::options $arguments [dict create cell REQUIRED corner REQUIRED pin REQUIRED \
-        netlist "" out "" tables [file join $root cells model] points "" step "" keep 0]]
+        netlist "" out "" tables [file join $root cells model] points "" step "" keep 0 split 0]]
     dict with options {}
+    if {![string is boolean -strict $split]} {
+        error "option -split takes 0 or 1, not '$split'"
+    }
     if {$netlist eq ""} {
         set netlist [file join $root build extracted $cell.spice]
     }
@@ -594,7 +601,7 @@ proc char::characterise {arguments} {
         set deck [char::timing_deck $model $corner_info $netlist $ports $pin $runs $thresholds $step]
         set log [char::simulate $out [dict get $deck text]]
         set values [char::measures $log [dict get $deck expected] "the run of $cell pin $pin"]
-        set result [char::timing_result $model $corner_info $pin $runs $values $grid]
+        set result [char::timing_result $model $corner_info $pin $runs $values $grid $split]
     }
 
     char::write_result $result_path "char/characterise.tcl" $result

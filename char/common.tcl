@@ -33,8 +33,9 @@ namespace eval char {
     # Every slot lasts settle_base plus settle_taus time constants of the load
     # through settle_ohms, which is over twice the weakest pull-up seen at
     # ss_100C_1v60. Six time constants leave an output 0.25% from its rail.
-    # The base covers sky130_fd_sc_hd__maj3_1 at ss_100C_1v60, whose output
-    # falls 0.57 ns after the fastest input edge at the lightest load.
+    # The base covers sky130_fd_sc_hd__or3_1 at ss_100C_1v60, the slowest
+    # output there, which falls 0.664 ns after the fastest input edge at the
+    # lightest load (maj3_1 takes 0.590 ns).
     variable settle_base      2e-9
     variable settle_ohms      25e3
     variable settle_taus      6

@@ -229,11 +229,18 @@ proc char::cell_lines {model corner results area grid} {
                 }
             }
             if {[llength $arcs] == 0} continue
-            set whens [lsort -unique [lmap arc $arcs {dict get $arc when}]]
 
-            # one group for both edges where no side state matters, else one for each
-            set groups [expr {$whens eq "1" ? [list $arcs] : [lmap arc $arcs {list $arc}]}]
-            foreach group $groups {
+            # one group for each when condition, holding every edge made under it
+            set groups [dict create]
+            foreach arc $arcs {
+                set when [dict get $arc when]
+                set edges [expr {[dict exists $groups $when] ? [lmap other [dict get $groups $when] {dict get $other edge}] : {}}]
+                if {[dict get $arc edge] in $edges} {
+                    error "$cell $input to $output has two [dict get $arc edge] tables under when \"$when\""
+                }
+                dict lappend groups $when $arc
+            }
+            foreach group [dict values $groups] {
                 set when [dict get [lindex $group 0] when]
                 set condition [expr {$when eq "1" ? {} : [list "                when : \"$when\";"]}]
                 lappend lines "            timing () \{" "                related_pin : \"$input\";"

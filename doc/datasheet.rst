@@ -67,16 +67,21 @@ The count is made by harness/pin_crossings.tcl, which is the count that the pin 
 ===================
 
 The table below sets each logic cell beside its kit twin at tt_025C_1v80, at an input transition of 0.0531 ns and a load of 3.565 fF (the third point of both axes of the kit's hd grid).
-The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and options as the furow cells.
+The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and simulator options as the furow cells.
 The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which signoff's rebuilt check holds to the Liberty written in the same run, and the twin's from build/lib/kit/kit_twins__tt_025C_1v80.lib.
 The ratio row gives the furow figure over the twin's.
-The table was written by `make datasheet` from the Liberty of commit 5ec73e6, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
+The table was written by `make datasheet` from the Liberty of the build of commit COMMIT, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
 The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
 
 The arcs are A to Y for the inverters and A to Z for the furow gates, with the rise table under the side states in which A raises Z (B for fu_th22_1, B and C unequal for fu_th23_1, B or C for fu_th33w2_1) and the fall table under B and C low.
-Where several side states switch Z, the table holds the slowest of them, and the kit twins' tables are built the same way.
+Where several side states switch Z, the furow table holds the slowest of them.
+The kit twins' Liberty holds one table for each side state instead, and each stage of a twin takes the slowest of its states.
 A twin of several cells is followed stage by stage along the path on which its output moves, each stage taking the transition of the one before it and driving the input capacitance of the next, and the last stage driving the common load.
 The fed-back twins (maj3_1 for fu_th22_1, a21o_1 for the others) also drive their own feedback pin (C of maj3_1, A1 of a21o_1), so that pin's capacitance is added to their load.
+The fed-back stage takes only the side states in which that pin holds the output's level before the edge, which is low before a rise and high before a fall.
+At this point and with no feedback load, maj3_1 A falling takes 343.4 ps with B low and C high, the one state that the TH22 twin reaches, and 376.0 ps with B high and C low, which its feedback rules out.
+A fixed 1 ps ngspice run of the extracted maj3_1 gives the same two figures (tests/datasheet.test).
+The design review's check point of 332.8 and 365.8 ps for the same two states is about 10 ps lower in both and has not been reproduced, so the case that holds those figures is a listed miss in tests/misses.
 The TH23 twin rises along maj3_1 (A to X) and then a21o_1 (B1 to X), and falls along or3_1 (A to X) and then a21o_1 (A2 to X), because Z falls when the last input falls and only or3_1 moves then.
 The TH33W2 twin rises along o21a_1 (B1 to X) and then a21o_1, and falls along or3_1 and a21o_1 in the same way.
 The transition is that of the last stage.
@@ -91,14 +96,14 @@ Area is the Liberty area, which is the cell outline, summed over a twin's cells.
 fu_inv_1 has the kit's device sizes and lies within 2% of its twin in delay and transition, so its layout costs 0.7 ps of rise delay at this point.
 It draws 5% more energy, and its extracted netlist shows why: drain areas of 0.192 and 0.295 um2 against the twin's 0.169 and 0.260, and 0.43 fF of wiring on Y against 0.39 fF.
 
-fu_th22_1 rises in 0.83 and falls in 0.50 of the time of maj3_1 with its output fed back, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS, and because maj3_1 also drives its own input C.
-It costs 1.12 times the area and draws the same energy, while each input drives four gates of the set, reset and hold networks (two NMOS of 0.60 um and two PMOS of 1.0 um, against four devices of 0.42 um in maj3_1), which gives 1.56 times the input capacitance.
+fu_th22_1 rises in 0.83 and falls in 0.54 of the time of maj3_1 with its output fed back, because its reset stack is two PMOS of 1.0 um where maj3_1 raises its inner node through series pairs of 0.42 um PMOS, and because maj3_1 also drives its own input C.
+It costs 1.12 times the area and draws 1.04 times the energy, while each input drives four gates of the set, reset and hold networks (two NMOS of 0.60 um and two PMOS of 1.0 um, against four devices of 0.42 um in maj3_1), which gives 1.56 times the input capacitance.
 
 fu_th23_1 takes 0.89 of the area of its three-cell twin, 0.62 of its energy and 0.90 of its input capacitance, and falls in 0.59 of its time, since the twin's fall passes two cells and the slow or3_1.
-It rises 7% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist of commit 61246e6 holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
-fu_th33w2_1 compares with its twin in the same way, at 0.65 of its area, 0.50 of its energy, 0.85 of its input capacitance and 0.51 of its fall delay, and 1.03 times its rise delay; with no met1 inside, its Z carries 1.53 fF of wiring in the same netlists.
+It rises 9% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist of commit 61246e6 holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
+fu_th33w2_1 compares with its twin in the same way, at 0.65 of its area, 0.50 of its energy, 0.85 of its input capacitance and 0.51 of its fall delay, and 1.05 times its rise delay; with no met1 inside, its Z carries 1.53 fF of wiring in the same netlists.
 
-The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test).
+The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test, in the run of commit COMMIT).
 
 5 Characterisation
 ==================
@@ -113,7 +118,9 @@ tt_025C_1v80    tt       1.80     25
 ss_100C_1v60    ss       1.60     100
 ==============  =======  =======  ================
 
-Inputs are straight ramps, and the tables use the kit's hd indices of seven input transitions (0.01 to 1.5 ns) and seven loads (0.5 to 181 fF).
+Inputs are straight ramps.
+At both corners the tables take the indices of the kit's tt_025C_1v80 tables, seven input transitions (0.01 to 1.5 ns) and seven loads (0.5 to 181 fF), so they match the kit's hd indices at tt only.
+The kit's ss tables have a wider grid that reaches 5 ns and 410 fF, and the ss and ff Liberty will move to the kit's grid of their own corner in a later step.
 Transients use gear integration with reltol 1e-3, a maximum step of one twentieth of the window, chgtol 1e-16 and trtol 0.15.
 The last two options are needed because with ngspice's defaults the step grows across a fast output edge and puts the 20% to 80% transition several ps away from a 1 ps run.
 The test accuracy_1ps of tests/char.test holds the adaptive run at grid point (3, 3) of fu_th22_1 pin A within a fifth of the arcs allowance (5% or 2 ps, whichever is larger) of a fixed 1 ps run, for a rise and a fall of Z.
@@ -122,13 +129,16 @@ Each arc of a threshold gate carries the side states in which its input edge swi
 A rising input of fu_th23_1 raises Z in two side states (the other two inputs unequal), and the table holds the slower of the two runs, as it does for the three side states in which A raises Z in fu_th33w2_1.
 Pin capacitance is the input charge over the swing, leakage is given for every input state and stored state, and internal energy is the supply charge times VDD, less the load's CV^2 on a rising output.
 
-Every slot of a deck lasts 2 ns plus six time constants of the load through 25 kohm, so that the slowest output seen at ss_100C_1v60 (sky130_fd_sc_hd__maj3_1, whose output falls 0.57 ns after the fastest input edge at the lightest load) settles within 1% of its rail before the next edge.
+Every slot of a deck lasts 2 ns plus six time constants of the load through 25 kohm, so that the slowest output seen at ss_100C_1v60 settles within 1% of its rail before the next edge.
+That output is sky130_fd_sc_hd__or3_1, which falls 0.664 ns after the fastest input edge at the lightest load, against 0.590 ns for sky130_fd_sc_hd__maj3_1.
 
 The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1 are characterised with the same decks at both corners, from state tables of their own in cells/twins, into build/lib/kit/, which is not committed.
+Their runs take the option -split 1 of char/characterise.tcl, so every arc of a twin has one timing and one internal_power group for each side state, with a `when` that names every side input (such as !B&C).
 `signoff run signoff/kit.toml` judges them in every run of .ci/run.
-Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 8.32% from them, within the 10% allowed.
-At ss_100C_1v60 they lie a median 10.44% from the kit's tables (inv_1 is furthest, at 19%), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
-These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty that `make twins` writes at commit 7270376.
+Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 7.94% from them, within the 10% allowed.
+At ss_100C_1v60 they lie a median 11.46% from the kit's tables (inv_1 is furthest, at 19%), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
+These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty of the build of commit COMMIT.
+The kit's ss table is the one that is off, because sky130_fd_sc_hd__inv_1 at 0.01 ns and 25.4 fF rises in 290 ps and falls in 142 ps in the characteriser and in an independent ngspice run alike, against 245 and 181 ps interpolated in the kit's ss table, and tests/kit_ss.test holds all three within 1%.
 
 Each threshold gate has an own bench that drives it through every input edge of every reachable state in one ngspice session per corner, the partial-NULL holds included, and samples Z 0.1 ns before each 2 ns step ends.
 signoff's spec check runs the three benches below on the extracted netlists at both corners, and holds each bench's count of samples of Z more than 10% of the supply from the state table to zero.
@@ -253,33 +263,60 @@ The rails, their li1 and their mcons are redrawn on the target lines and pitch, 
 `tclsh retarget/retarget.tcl windows CELL` prints the x and y windows in which a cut stretches no gate or contact.
 The same code runs in tclsh and in Magic batch (retarget::main), and writes the same layout in both.
 
-A table is refused for any of the cases below, with a message that names the cell (and, for a cut, the cut and the shape it stretches), a non-zero exit and no target layout left behind.
+A table is refused for any of the cases below, with a message that names the cell (and, for a cut, the cut and the shape it stretches, or for a setting, the line, the setting and its floor), a non-zero exit, and neither the target layout nor the snap log left behind.
 
-==============================================  =====================================================================
-Case                                            Test in tests/retarget.test
-==============================================  =====================================================================
-cut on a gate's left edge or through a contact  gate_left_edge_refused, licon_refused, signal_mcon_refused
-cut outside the cell                            cut_outside_refused
-layer outside the known list                    unknown_layer_refused
-table missing, garbled or cut off               missing_table_refused, garbled_table_refused, truncated_table_refused
-x deltas off a whole number of sites            x_deltas_off_sites_refused
-y deltas short of 0.61                          y_deltas_short_refused
-pdiff less than 0.18 inside the target nwell    y_delta_at_top_refused, pdiff_just_under_nwell_limit
-ndiff less than 0.34 below the target nwell     ndiff_past_nwell_limit_refused
-source outline off the template                 outline_off_template_refused
-==============================================  =====================================================================
+==================================================  ======================================================================
+Case                                                Test in tests/retarget.test
+==================================================  ======================================================================
+cut on a gate's left edge or through a contact      gate_left_edge_refused, licon_refused, signal_mcon_refused
+cut outside the cell                                cut_outside_refused
+layer outside the known list                        unknown_layer_refused
+table missing, garbled or cut off                   missing_table_refused, garbled_table_refused, truncated_table_refused
+x deltas off a whole number of sites                x_deltas_off_sites_refused
+y deltas short of 0.61                              y_deltas_short_refused
+pdiff less than 0.18 inside the target nwell        y_delta_at_top_refused, pdiff_just_under_nwell_limit
+ndiff less than 0.34 below the target nwell         ndiff_past_nwell_limit_refused
+source outline off the template                     outline_off_template_refused
+a setting under its floor                           spacing_under_floor_refused, width_under_floor_refused
+a setting that is negative or no number             spacing_negative_refused, spacing_not_a_number_refused
+a setting or layer that has no floor                unknown_setting_refused, spacing_of_unknown_layer_refused
+li1 or met1 under the spacing from a redrawn rail   rail_spacing_short_refused
+==================================================  ======================================================================
 
-A cut on a gate's right edge, 0.005 um left of its left edge, through a rail mcon (which is redrawn) or in a window of one grid step is accepted, as is a table that leaves the NMOS exactly 0.34 below the target nwell, and the tests hold each of these too.
+A cut on a gate's right edge, 0.005 um left of its left edge, through a rail mcon (which is redrawn) or in a window of one grid step is accepted, as is a table that leaves the NMOS exactly 0.34 below the target nwell, one that sets a spacing or width at its floor or 0.005 um over it, and one that leaves a met1 shape exactly 0.14 um from a rail, and the tests hold each of these too.
+The test refusal_removes_layout_and_log runs a good table and then one under its floor in the same folder, and requires that neither the cell nor its snap log is left.
 
 The x cuts of every table add 0.01 um before the first li1 track, 0.02 um between each pair of tracks and 0.01 um after the last, so every source track lands on its target track.
 In y, a row of pins at 1.19 lands on the target track at 1.295 when the cuts below it add 0.105 um, and the PMOS must rise by at least 0.355 um for the target nwell at 1.66 to enclose it by 0.18.
 The two cannot both hold for a track inside the PMOS band, so the tables land the pin rows below the PMOS on their tracks and stretch the rows inside it: the cut at 1.45 of fu_th22_1 runs through its A and Z rows (1.445 to 1.615), which then cover the target track at 1.665.
 fu_tap's n-tap is drawn 0.85 um tall in the source, and the whole y delta of its table lies between the p-tap and the n-tap, so the n-tap lands inside the target tap's nsdm row with the 0.125 enclosure and the p-tap stays inside its psdm row.
 
+The spacings that the retargeter keeps are settings of the rule table, and tech/target.rules gives each a floor taken from the kit's rules, as below.
+A table may raise a setting but never lower it.
+
+=======  =====  ==========  ========  ========================
+Setting  Layer  Floor (um)  Kit rule  Read by
+=======  =====  ==========  ========  ========================
+spacing  li1    0.17        li.3      pin snapping, rail check
+spacing  met1   0.14        m1.2      rail check
+width    li1    0.17        li.1      pin snapping
+=======  =====  ==========  ========  ========================
+
+The redrawn met1 rail is 0.49 um wide against 0.48 um in the source, so its inner edge lies 0.005 um further into the cell.
+A shape that sat exactly at the spacing from a source rail, such as the inner met1 of fu_th23_1 (0.14 um from both rails), ends under it unless a y cut lies between the two.
+After the stretch every li1 and met1 shape, contacts included, is therefore held to the redrawn rails of its layer, and a table that leaves one under the spacing is refused with the shape and the delta it needs.
+A shape that touched a source rail must still touch it.
+fu_th23_1 with all 0.61 um of the y delta below its inner met1 is refused at 0.135 um, and with 0.005 um of the delta above it is accepted at 0.14 um.
+
 A pin under two target crossings is grown by a pad from one of its li1 shapes to the next track crossing.
-The nets are found from the cell's li1 and contact shapes, a pad that would come within the li1 spacing (0.17 um, tech/target.rules) of another net is not drawn, and every stop is logged with its gap in build/target/mag/CELL.snap, where a pin left under two crossings is written as a miss.
+The nets are found from the cell's li1 and contact shapes, a pad that would come within the li1 spacing of another net is not drawn, and every stop is logged with its gap in build/target/mag/CELL.snap, where a pin left under two crossings is written as a miss.
+A pad is at least the li1 width across.
+A pad that would come within the spacing of the pin's own li1 without touching it would leave a notch, so it is merged with that shape into their bounding rectangle, which must then keep the spacing to every other net.
+The random draw of rule tables found a fu_th22_1 table whose two Z pads came out 0.095 um apart under the earlier snapper.
+The test pad_and_rail_cases_pass_signoff retargets that table and the fu_th23_1 rail table at its limit, and runs signoff's drc, lvs and lef checks on both cells between target fu_tap cells.
 With the committed tables every pin of the six target cells reaches two crossings from the cuts alone, so no pad is drawn.
 The tests stretch fu_inv_1 with a table that leaves A on one crossing, which the snapper joins to the second one without touching Y, and fu_th22_1 with one that pushes B off its first track, whose pad towards A's column is stopped 0.16 um from A and logged.
+Small layouts hold the limits of the snapper: a pad 0.17 um from another net is drawn and one 0.165 um away is stopped, a pad 0.165 um from its own li1 is merged and one 0.17 um away is drawn alone, a merged pad that comes near another net is stopped, and a table width of 0.20 um widens a pad to 0.20 um.
 
 The tables of fu_th23_1 and fu_th33w2_1 follow fu_inv_1's, with one x cut in a free window between each pair of tracks and y cuts at 0.10, 1.40 and 2.60.
 Their pin rows at 1.19 land on the track at 1.295, and the cut at 1.40 lies in the free window from 1.245 to 1.48 below their PMOS.
@@ -288,17 +325,18 @@ The six target cells pass every check of signoff/target.toml, the routed block o
 doc/retarget.rst, written by `make retarget-report` from the committed Liberty and LEF of both libraries, sets every cell beside its target twin at entry (3, 3) of the tt tables and gives the crossings of every target pin.
 At commit 0ce65bb every cell is 1.28 times the source area (3.33/2.72 x 0.48/0.46), the delays and transitions of the logic cells are 0 to 3% longer, their energy 1 to 3% higher and their input capacitance 2 to 5% higher, and every target pin has two or more crossings.
 
-The three faults of the retargeter are [[fault]] entries of signoff/target.toml, each a patch that the fault copy applies before it makes the target cells again, listed below.
-tests/retarget_faults.test applies each patch to a copy of the retargeter and its inputs and requires that the cell it names comes out different from the clean one.
+The three faults of the retargeter are [[fault]] entries of signoff/target.toml, each a patch that the fault copy applies, listed below.
+The first two make the target cells again from the source layouts and must fail the check named.
 
-=============  =================================================================  ======================  ======
-Fault          Patch                                                              Must fail               Caught
-=============  =================================================================  ======================  ======
-dropped_shape  the stretch leaves out the end cap of fu_th22_1's first PMOS gate  drc, fu_th22_1, poly.8  yes
-pin_off_shape  the snapper moves fu_inv_1's pin A one track up, off its li1       lef, fu_inv_1, pins     yes
-rule_li3       fu_th22_1's table sets the li1 spacing to 0.165 um                 drc, fu_th22_1, li.3    no
-=============  =================================================================  ======================  ======
+=============  =================================================================  ====================================  ======
+Fault          Patch                                                              Must fail                             Caught
+=============  =================================================================  ====================================  ======
+dropped_shape  the stretch leaves out the end cap of fu_th22_1's first PMOS gate  drc, fu_th22_1, poly.8                yes
+pin_off_shape  the snapper moves fu_inv_1's pin A one track up, off its li1       lef, fu_inv_1, pins                   yes
+rule_li3       fu_th22_1's table sets the li1 spacing to 0.165 um                 the retargeter refuses, naming li.3   yes
+=============  =================================================================  ====================================  ======
 
-The li.3 fault needs a cell whose pin growth the spacing stops, and no target cell grows a pin, so the patched table writes the same fu_th22_1 and DRC stays clean.
-It is listed in signoff/pending, and its case in tests/retarget_faults.test is a listed miss.
+The li1 spacing of 0.165 um is under its floor, so the retargeter refuses the patched table and writes no cell.
+signoff counts a failed build as a crash and not as a catch, so this entry is an own-test fault: its command retargets fu_th22_1 from its table, passes on a clean copy, and must print the phrase "under its floor of 0.17 um (li.3)" on the patched one.
+tests/retarget_faults.test applies each patch to a copy of the retargeter and its inputs, and requires for the first two that the cell comes out different from the clean one and for the third that the retargeter refuses fu_th22_1 with that phrase.
 Retargeting the six cells took 0.92 to 1.03 s in three runs of `make LIBRARY=target retarget` at commit 0ce65bb on the otherwise idle build machine.

@@ -207,11 +207,149 @@ proc datasheet::output_pin {group} {
     return [lindex $found 0]
 }
 
+# ---- side states -------------------------------------------------------------------
+# Every vector of levels of the names (0 or 1, in their order) in which a when
+# condition holds. Only pins, !, &, | and brackets are read.
+proc datasheet::when_states {when names} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|\S} $when]
+    if {[llength $tokens] == 0} {
+        error "when \"$when\" is empty"
+    }
+    foreach token $tokens {
+        if {[regexp {^[A-Za-z_]} $token]} {
+            if {$token ni $names} {
+                error "when \"$when\" names $token, which is no side input ([join $names {, }])"
+            }
+        } elseif {$token ni {! & | ( )}} {
+            error "when \"$when\" holds '$token', which is neither a side input nor one of ! & | ( )"
+        }
+    }
+    set found {}
+    set count [llength $names]
+    for {set value 0} {$value < (1 << $count)} {incr value} {
+        set levels {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend levels [expr {($value >> $bit) & 1}]
+        }
+        set text [join [lmap token $tokens {
+            if {$token in $names} {
+                lindex $levels [lsearch -exact $names $token]
+            } else {
+                string map {& && | ||} $token
+            }
+        }]]
+        if {[catch {expr $text} holds]} {
+            error "when \"$when\" does not parse"
+        }
+        if {$holds} {
+            lappend found $levels
+        }
+    }
+    return $found
+}
+
+# The level that a stage's feedback pin holds before the edge, as {pin level},
+# or nothing for a stage that is not fed back. The fed-back cell drives the
+# twin's output, so its pin is low before a rise and high before a fall.
+proc datasheet::feedback_levels {twin cell edge} {
+    if {![dict exists $twin feedback]} {
+        return {}
+    }
+    lassign [dict get $twin feedback] fed pin
+    if {$fed ne $cell} {
+        return {}
+    }
+    return [list $pin [expr {$edge eq "rise" ? 0 : 1}]]
+}
+
+# The timing or internal_power groups of a cell's output from one input that
+# hold the table and lie in side states that the fixed levels allow.
+# A group without a when is the library's one table for every side state, as
+# the kit ships them, and is taken when it stands alone. A when that holds in
+# allowed and forbidden states alike cannot be split, so it is refused.
+proc datasheet::allowed_groups {group input kind table fixed} {
+    set cell [dict get $group name]
+    set pin [liberty::pin $group [output_pin $group]]
+    set names {}
+    foreach other [liberty::children $group pin] {
+        if {[liberty::attribute $other direction] eq "input" && [dict get $other name] ne $input} {
+            lappend names [dict get $other name]
+        }
+    }
+    set wanted {}
+    dict for {name level} $fixed {
+        if {$name ni $names} {
+            error "$cell has no side input $name to hold at $level"
+        }
+        lappend wanted "$name = $level"
+    }
+
+    set found {}
+    foreach arc [liberty::children $pin $kind] {
+        set attributes [dict get $arc attributes]
+        if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $input
+            && [llength [liberty::children $arc $table]]} {
+            lappend found $arc
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$cell has no $kind group from $input with a $table table"
+    }
+
+    set chosen {}
+    foreach arc $found {
+        set attributes [dict get $arc attributes]
+        if {![dict exists $attributes when]} {
+            if {[llength $found] > 1} {
+                error "$cell has a $table table from $input without a when beside [expr {[llength $found] - 1}] with one"
+            }
+            return $found
+        }
+        set when [dict get $attributes when]
+        if {[catch {when_states $when $names} states]} {
+            error "$cell: $states"
+        }
+        if {[llength $states] == 0} {
+            error "$cell: when \"$when\" of the $table table from $input holds in no side state"
+        }
+        set kept 0
+        foreach levels $states {
+            set allowed 1
+            dict for {name level} $fixed {
+                if {[lindex $levels [lsearch -exact $names $name]] != $level} {
+                    set allowed 0
+                }
+            }
+            incr kept $allowed
+        }
+        if {$kept == [llength $states]} {
+            lappend chosen $arc
+        } elseif {$kept > 0} {
+            error "$cell: when \"$when\" of the $table table from $input holds both with and without [join $wanted { and }]"
+        }
+    }
+    if {[llength $chosen] == 0} {
+        error "$cell has no $table table from $input in a side state with [join $wanted { and }]"
+    }
+    return $chosen
+}
+
+# The greatest value of a table at one point over the allowed side states.
+proc datasheet::slowest {group input kind table fixed slew load templates} {
+    set values {}
+    foreach arc [allowed_groups $group $input $kind $table $fixed] {
+        lappend values [liberty::value $arc $table $slew $load $templates]
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
 # The twin's figures, as the point figures of one cell. Each path is followed
 # stage by stage, so every stage sees the transition of the stage before it
 # and the input capacitance of the pin it drives, and the last stage the
 # common load and the pin that the output feeds back to. The twins' stages do
 # not invert, so an edge keeps its sense.
+# Every stage takes the slowest of its side states, and the fed-back stage the
+# slowest of those in which its feedback pin holds the output's level.
 # A cell off a path switches on that edge as well, driven by the input, and
 # adds its energy at the common transition. The energy of charging the inner
 # nets and the feedback pin, which Liberty leaves to the driving cell's load,
@@ -267,13 +405,14 @@ proc datasheet::twin_point {path twin} {
             lassign [lrange $stages $index $index+1] cell input
             set next [lrange $stages $index+2 $index+3]
             set stage_load [expr {[llength $next] ? [{*}$pin_load $groups([lindex $next 0]) [lindex $next 1]] : $load + $feedback}]
-            set pin [liberty::pin $groups($cell) [output_pin $groups($cell)]]
-            set timing [liberty::arc_with $pin timing $input cell_$edge]
-            set delay [expr {$delay + [liberty::value $timing cell_$edge $input_slew $stage_load $templates]}]
-            set power [liberty::arc_with $pin internal_power $input ${edge}_power]
-            set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $input_slew $stage_load $templates]}]
-            set timing [liberty::arc_with $pin timing $input ${edge}_transition]
-            set input_slew [liberty::value $timing ${edge}_transition $input_slew $stage_load $templates]
+            set fixed [feedback_levels $twin $cell $edge]
+            if {[llength $fixed] && [llength $next]} {
+                error "twin cell $cell is fed back but is not the last stage of the $edge path"
+            }
+            set point [list $input_slew $stage_load $templates]
+            set delay [expr {$delay + [slowest $groups($cell) $input timing cell_$edge $fixed {*}$point]}]
+            set energy [expr {$energy + 1000.0 * [slowest $groups($cell) $input internal_power ${edge}_power $fixed {*}$point]}]
+            set input_slew [slowest $groups($cell) $input timing ${edge}_transition $fixed {*}$point]
             lappend on_path $cell
         }
         dict set figures delay_$edge [expr {1000.0 * $delay}]
@@ -284,11 +423,12 @@ proc datasheet::twin_point {path twin} {
             if {![dict exists $loads $cell]} {
                 error "twin cell $cell is on no $edge path and drives no listed pin"
             }
+            if {[llength [feedback_levels $twin $cell $edge]]} {
+                error "twin cell $cell is fed back but is on no $edge path"
+            }
             set target [dict get $loads $cell]
             set stage_load [{*}$pin_load $groups([lindex $target 0]) [lindex $target 1]]
-            set pin [liberty::pin $groups($cell) [output_pin $groups($cell)]]
-            set power [liberty::arc_with $pin internal_power $input ${edge}_power]
-            set energy [expr {$energy + 1000.0 * [liberty::value $power ${edge}_power $slew $stage_load $templates]}]
+            set energy [expr {$energy + 1000.0 * [slowest $groups($cell) $input internal_power ${edge}_power {} $slew $stage_load $templates]}]
         }
     }
     dict set figures energy $energy

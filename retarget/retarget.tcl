@@ -21,6 +21,21 @@ proc option {options name default} {
     return [expr {[dict exists $options $name] ? [dict get $options $name] : $default}]
 }
 
+# ---- rule table ---------------------------------------------------------------
+# The cell's table over the floors of tech/target.rules. Every refusal names
+# the cell, since the table's own messages name only its file and line.
+proc table_of {cell path floors_path} {
+    if {[catch {
+        set table [rules::read $path [rules::read $floors_path]]
+    } message]} {
+        error "$cell: $message"
+    }
+    if {[dict get $table cell] ne $cell} {
+        error "$cell: $path is the table of '[dict get $table cell]', not $cell"
+    }
+    return $table
+}
+
 # ---- commands ---------------------------------------------------------------
 # Runs in tclsh through the line at the end, and in Magic batch by sourcing
 # this file and calling retarget::main with the same words.
@@ -62,14 +77,12 @@ proc retarget::main {argv} {
         }
         stretch {
             set path [file join $out $cell.mag]
-            file delete -force $path
+            set log_path [file join $out $cell.snap]
+            file delete -force $path $log_path
             if {[catch {
-                set defaults [dict get [rules::read [file join $root tech target.rules]] settings]
-                set table [rules::read [file join $tables $cell.rules] $defaults]
-                if {[dict get $table cell] ne $cell} {
-                    error "[file join $tables $cell.rules] is the table of '[dict get $table cell]', not $cell"
-                }
-                set refused [stretch::refusals $layout $table $source $target $cell]
+                set table [table_of $cell [file join $tables $cell.rules] [file join $root tech target.rules]]
+                set refused [concat [stretch::refusals $layout $table $source $target $cell] \
+                                    [stretch::rail_refusals $layout $table $source $target $cell]]
                 if {[llength $refused]} {
                     error [join $refused "\nretarget: "]
                 }
@@ -78,10 +91,10 @@ proc retarget::main {argv} {
                 foreach line [concat $log $misses] {
                     puts "retarget: $line"
                 }
-                files::write [file join $out $cell.snap] [join [concat $log [lmap miss $misses {string cat "miss: " $miss}]] \n]\n
+                files::write $log_path [join [concat $log [lmap miss $misses {string cat "miss: " $miss}]] \n]\n
                 mag::write $path $stretched
             } message]} {
-                file delete -force $path
+                file delete -force $path $log_path
                 fail $message
             }
             puts "retarget: wrote $path"

@@ -98,15 +98,65 @@ proc snap::crossings {rects boxes} {
 }
 
 # ---- snapping ---------------------------------------------------------------
+# A pad from a shape of the pin out to a crossing box, at least the table's
+# li1 width across.
+proc snap::pad {rect box width} {
+    lassign $rect x1 y1 x2 y2
+    lassign $box bx1 by1 bx2 by2
+    set pad [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
+    foreach low {0 1} high {2 3} {
+        set short [expr {$width - ([lindex $pad $high] - [lindex $pad $low])}]
+        if {$short > 0} {
+            lset pad $low [expr {[lindex $pad $low] - $short / 2}]
+            lset pad $high [expr {[lindex $pad $high] + $short - $short / 2}]
+        }
+    }
+    return $pad
+}
+
+proc snap::bounds {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+# The first shape that a pad comes closer to than the spacing without
+# touching it, as {rect gap}, or "".
+proc snap::too_near {pad shapes spacing} {
+    foreach shape $shapes {
+        if {[touch $pad $shape]} continue
+        lassign [gaps $pad $shape] dx dy
+        if {$dx < $spacing && $dy < $spacing} {
+            return [list $shape [expr {max($dx, $dy)}]]
+        }
+    }
+    return ""
+}
+
+# Another net's shape that a pad touches or comes near, as {rect gap}, or "".
+proc snap::blocked {pad others spacing} {
+    foreach other $others {
+        lassign [gaps $pad $other] dx dy
+        if {$dx < $spacing && $dy < $spacing} {
+            return [list $other [expr {max($dx, $dy)}]]
+        }
+    }
+    return ""
+}
+
 # Grows every signal pin under the wanted count of crossings, one track at a
 # time, with a pad from one of its shapes to the next crossing. A pad that
 # would come closer than the spacing to another net's li1 is not drawn, and
-# the stop is logged with its gap. Returns {layout log misses}.
+# the stop is logged with its gap. A pad that would leave a notch under the
+# spacing against the pin's own li1 is merged with that shape into their
+# bounding rectangle, which must then keep the spacing to other nets too.
+# Returns {layout log misses}.
 proc snap::pins {layout template table cell} {
     set spacing [dict get $table settings spacing li1]
+    set width [dict get $table settings width li1]
     set wanted [stretch::value $template pin_crossings]
-    lassign [dict get $layout properties FIXED_BBOX] -> -> width height
-    set boxes [boxes $template $width $height]
+    lassign [dict get $layout properties FIXED_BBOX] -> -> cell_width height
+    set boxes [boxes $template $cell_width $height]
     set log {}
     set misses {}
 
@@ -132,28 +182,37 @@ proc snap::pins {layout template table cell} {
             foreach box $boxes {
                 if {$box in $have} continue
                 lassign $box bx1 by1 bx2 by2
+                set centre "([stretch::um [expr {($bx1 + $bx2) / 2}]], [stretch::um [expr {($by1 + $by2) / 2}]])"
                 foreach rect $own {
                     lassign $rect x1 y1 x2 y2
                     # a pad along a shape's row or column, out to the box
                     if {!(($by1 < $y2 && $by2 > $y1) || ($bx1 < $x2 && $bx2 > $x1))} continue
-                    set pad [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] \
-                                  [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
-                    set gap ""
-                    foreach other $others {
-                        lassign [gaps $pad $other] dx dy
-                        if {$dx < $spacing && $dy < $spacing} {
-                            set gap [expr {max($dx, $dy)}]
+                    set pad [pad $rect $box $width]
+
+                    # merged with each own shape it would leave a notch against
+                    set stop ""
+                    for {set merges 0} {$merges <= [llength $own]} {incr merges} {
+                        set near [blocked $pad $others $spacing]
+                        if {$near ne ""} {
+                            set stop "stopped [stretch::um [lindex $near 1]] um from another net"
                             break
                         }
+                        set near [too_near $pad $own $spacing]
+                        if {$near eq ""} {
+                            set stop ""
+                            break
+                        }
+                        set pad [bounds $pad [lindex $near 0]]
+                        set stop "stopped [stretch::um [lindex $near 1]] um from its own li1"
                     }
-                    set grown [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
-                    if {$gap ne ""} {
-                        set line "$cell $name: pad to ([stretch::um [expr {($bx1 + $bx2) / 2}]], [stretch::um [expr {($by1 + $by2) / 2}]]) stopped [stretch::um $gap] um from another net"
+                    if {$stop ne ""} {
+                        set line "$cell $name: pad to $centre $stop"
                         if {$line ni $log} {
                             lappend log $line
                         }
                         continue
                     }
+                    set grown [expr {([lindex $pad 2] - [lindex $pad 0]) * ([lindex $pad 3] - [lindex $pad 1])}]
                     if {$best eq "" || $grown < [lindex $best 1]} {
                         set best [list $pad $grown $box]
                     }

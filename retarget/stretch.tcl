@@ -205,6 +205,55 @@ proc stretch::refusals {layout table source target cell} {
     return $found
 }
 
+# ---- rails after the stretch ----------------------------------------------------
+# The target met1 rail is wider than the source one, so its inner edge moves
+# 0.005 um into the cell, and a shape that sat at the spacing from a source
+# rail ends under it unless a cut lies between the two. Every li1 and met1
+# shape is held to the redrawn rails: one that touched a source rail must
+# still touch it, and any other must keep the table's spacing.
+proc stretch::rail_refusals {layout table source target cell} {
+    set found {}
+    set xcuts [cuts_on [dict get $table cuts] x]
+    set ycuts [cuts_on [dict get $table cuts] y]
+    set source_height [units $source [value $source row_height]]
+    set target_height [units $target [value $target row_height]]
+    set carried {locali {li1} viali {li1 met1} metal1 {met1}}
+    set widths [dict create \
+        li1  [list [units $source [value $source li1_rail_width]] [units $target [value $target li1_rail_width]]] \
+        met1 [list [units $source [value $source met1_rail_width]] [units $target [value $target met1_rail_width]]]]
+
+    dict for {layer rects} [dict get $layout layers] {
+        if {![dict exists $carried $layer]} continue
+        foreach rect $rects {
+            if {[is_rail $source $layer $rect]} continue
+            lassign $rect x1 y1 x2 y2
+            lassign [map_rect $rect $xcuts $ycuts] -> ty1 -> ty2
+            foreach metal [dict get $carried $layer] {
+                lassign [dict get $widths $metal] source_width target_width
+                set spacing [dict get $table settings spacing $metal]
+                set rule [dict get $table rules spacing $metal]
+                foreach side {bottom top} source_centre [list 0 $source_height] target_centre [list 0 $target_height] {
+                    set touched [expr {$y1 <= $source_centre + $source_width / 2 && $y2 >= $source_centre - $source_width / 2}]
+                    if {$side eq "bottom"} {
+                        set gap [expr {$ty1 - ($target_centre + $target_width / 2)}]
+                        set advice "add [um [expr {$spacing - max($gap, 0)}]] um of y cuts below y = [um $y1]"
+                    } else {
+                        set gap [expr {($target_centre - $target_width / 2) - $ty2}]
+                        set advice "move [um [expr {$spacing - max($gap, 0)}]] um of y delta to cuts at or above y = [um $y2]"
+                    }
+                    set shape "$layer ([join [lmap v $rect {um $v}]])"
+                    if {$touched && $gap > 0} {
+                        lappend found "$cell: $shape touches the $side $metal rail in the source and lies [um $gap] um from it after the stretch; the cuts between them must go"
+                    } elseif {!$touched && $gap < $spacing} {
+                        lappend found "$cell: $shape lies [um $gap] um from the $side $metal rail after the stretch, under the [um $spacing] um of $rule; $advice"
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
 # ---- target layout ----------------------------------------------------------
 proc stretch::rails {target width} {
     set height [units $target [value $target row_height]]

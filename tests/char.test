@@ -107,6 +107,68 @@ check::case greatest_both_orders {
     expect_error {char::greatest {}} {no value}
 }
 
+# maj3_1 pin A switches X with B and C unequal, one run for each edge and side
+# state. Each run is given its own delay, rising or falling with the run
+# number, so the arcs show which run each table took.
+proc maj3_arcs {split order} {
+    set model [char::model_of [file join $check::root cells twins] sky130_fd_sc_hd__maj3_1]
+    set grid {slews 0.01 loads 0.0005}
+    set runs [char::runs_of $model A $grid {{0 0}}]
+    set values [dict create]
+    set wanted [dict create]
+    foreach run $runs number [lsearch -all $runs *] {
+        set case [dict get $run case]
+        set edge [dict get $case switched X]
+        set delay [expr {($order eq "rising" ? $number + 1 : 10 - $number) * 1e-10}]
+        dict set values m${number}_x_start [expr {[lindex [dict get $case outputs] 0] * 1.8}]
+        dict set values m${number}_x_end [expr {($edge eq "rise") * 1.8}]
+        dict set values m${number}_x_delay $delay
+        dict set values m${number}_x_slew 1e-11
+        foreach tag {input vpwr vpb} {
+            dict set values m${number}_q0_$tag 0.0
+            dict set values m${number}_q1_$tag 0.0
+        }
+        dict lappend wanted $edge [list [model::condition [dict get $case side]] $delay]
+    }
+    set result [char::timing_result $model [char::corner tt_025C_1v80] A $runs $values $grid $split]
+    set arcs [lmap arc [dict get $result arcs] {
+        list [dict get $arc edge] [dict get $arc when] [lindex [dict get $arc delay] 0 0]
+    }]
+    return [list $arcs $wanted]
+}
+
+check::case split_by_side_state {
+    foreach order {rising falling} {
+        lassign [maj3_arcs 1 $order] arcs wanted
+        set expected {}
+        dict for {edge states} $wanted {
+            foreach state $states {
+                lappend expected [list $edge {*}$state]
+            }
+        }
+        check::expect {[lsort $arcs] eq [lsort $expected]} "$order: split arcs are {$arcs}, not {$expected}"
+    }
+}
+
+check::case unsplit_takes_slowest_state {
+    foreach order {rising falling} {
+        lassign [maj3_arcs 0 $order] arcs wanted
+        set expected {}
+        dict for {edge states} $wanted {
+            lappend expected [list $edge "!B&C | B&!C" [char::greatest [lmap state $states {lindex $state 1}]]]
+        }
+        check::expect {[lsort $arcs] eq [lsort $expected]} "$order: arcs are {$arcs}, not {$expected}"
+    }
+}
+
+check::case split_option_garbled {
+    set folder [check::scratch char_split]
+    lassign [check::run tclsh [file join $check::root char characterise.tcl] -cell sky130_fd_sc_hd__maj3_1 \
+        -corner tt_025C_1v80 -pin A -tables [file join $check::root cells twins] -out $folder -split maybe] code output
+    check::expect {$code != 0} "characterise passed with -split maybe"
+    check::expect {[string match "*-split takes 0 or 1*" $output]} "message was: $output"
+}
+
 check::case level_limit {
     set vdd 1.8
     check::expect {[char::at_level [expr {1.8 - 0.0099 * $vdd}] 1 $vdd]} "just inside the high rail"

@@ -7,6 +7,12 @@ source [file join $check::root harness datasheet.tcl]
 
 set kit_lib [datasheet::kit_liberty]
 set folder [check::scratch datasheet]
+set cases  [file join $check::root tests cases datasheet]
+set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+proc twin_of {cell} {
+    return [lindex $datasheet::rows [expr {[lsearch -exact $datasheet::rows $cell] + 2}]]
+}
 
 # ---- areas ---------------------------------------------------------------------
 # Three unithd sites of 0.46 um in a 2.72 um row: 3 x 0.46 x 2.72 = 3.7536 um2.
@@ -84,6 +90,142 @@ check::case kit_th22_twin_energy {
     set twin [lindex $datasheet::rows [expr {[lsearch -exact $datasheet::rows fu_th22_1] + 2}]]
     set figures [datasheet::twin_point $kit_lib $twin]
     check::near [dict get $figures energy] 37.2677 0.001 "maj3_1 with feedback, rise plus fall energy (fJ)"
+}
+
+# ---- side states of the fed-back twins ----------------------------------------------
+# The fed-back pin follows the twin's output, so it is low before a rise and
+# high before a fall.
+check::case feedback_levels {
+    foreach {cell stage edge levels} {
+        fu_th22_1   maj3_1 rise {C 0}
+        fu_th22_1   maj3_1 fall {C 1}
+        fu_th23_1   a21o_1 rise {A1 0}
+        fu_th33w2_1 a21o_1 fall {A1 1}
+        fu_th23_1   or3_1  fall {}
+        fu_inv_1    inv_1  rise {}
+    } {
+        set found [datasheet::feedback_levels [twin_of $cell] $stage $edge]
+        check::expect {$found eq $levels} "$stage of the $cell twin on a $edge holds {$found}, not {$levels}"
+    }
+}
+
+# maj3_1 A falling at the common point (0.0531329 ns, 0.0035653 pF) with no
+# feedback load. X falls only when exactly one of B and C is high, and C = X =
+# 1 before the edge, so the TH22 twin is timed with B low and C high, never
+# with B high and C low.
+proc maj3_fall {path} {
+    set text [files::read $path]
+    set group [lindex [liberty::parse [liberty::cell_text $text sky130_fd_sc_hd__maj3_1]] 0]
+    set point [list $datasheet::slew $datasheet::load [datasheet::templates $text]]
+    set pin [liberty::pin $group X]
+    set figures [dict create \
+        allowed   [liberty::value [liberty::arc $pin timing A "!B&C"] cell_fall {*}$point] \
+        forbidden [liberty::value [liberty::arc $pin timing A "B&!C"] cell_fall {*}$point] \
+        fed_back  [datasheet::slowest $group A timing cell_fall {C 1} {*}$point] \
+        any       [datasheet::slowest $group A timing cell_fall {} {*}$point]]
+    return [dict map {key value} $figures {expr {1000.0 * $value}}]
+}
+
+check::case maj3_fall_takes_allowed_state {
+    lassign [dict values [maj3_fall [datasheet::twin_liberty]]] allowed forbidden fed_back any
+    check::expect {$forbidden > $allowed} "B high and C low ($forbidden ps) is not slower than B low and C high ($allowed ps)"
+    check::expect {$fed_back == $allowed} "the fed-back maj3_1 falls in $fed_back ps, not in the allowed state's $allowed ps"
+    check::expect {$any == $forbidden} "with no feedback maj3_1 falls in $any ps, not in the slowest state's $forbidden ps"
+}
+
+# One ngspice run each with the combined tt models and 3.565 fF, without the
+# feedback pin's load, gave 332.8 ps with B low and C high and 365.8 ps with B
+# high and C low (Design review of the furow plan, R21). The states lie 10%
+# apart, so 2% shows a swapped state.
+check::case maj3_fall_states_near_review {
+    set figures [maj3_fall [datasheet::twin_liberty]]
+    foreach {state want} {allowed 332.8 forbidden 365.8} {
+        check::near [dict get $figures $state] $want [expr {0.02 * $want}] "maj3_1 A fall delay, $state state (ps)"
+    }
+}
+
+# The same two states again from the extracted maj3_1 at a fixed 1 ps step.
+check::case maj3_fall_states_near_second_simulation {
+    set netlist [file join $check::root build extracted sky130_fd_sc_hd__maj3_1.spice]
+    check::expect {[file readable $netlist]} "$netlist is missing; make extracted writes it"
+    set figures [maj3_fall [datasheet::twin_liberty]]
+    foreach {state b c} {allowed 0 1 forbidden 1 0} {
+        set run [file join $folder maj3_$state]
+        files::write [file join $run deck.sp] [string map [list NETLIST $netlist MODELS $models \
+            LEVEL_B $b LEVEL_C $c] [files::read [file join $cases maj3_fall.sp]]]
+        lassign [check::run sh -c "cd '$run' && ngspice -b deck.sp"] code output
+        check::expect {$code == 0} "ngspice stopped: [string range $output end-300 end]"
+        check::expect {[regexp -line {^fall_delay\s*=\s*(\S+)} $output -> seconds]
+            && [string is double -strict $seconds]} "ngspice gave no fall_delay for the $state state"
+        set want [expr {$seconds * 1e12}]
+        check::near [dict get $figures $state] $want [expr {0.02 * $want}] "maj3_1 A fall delay, $state state (ps)"
+    }
+}
+
+check::case fed_back_stage_before_last_fails {
+    set twin {drives {maj3_1 A} feedback {maj3_1 C} rise {maj3_1 A a21o_1 B1} fall {maj3_1 A a21o_1 B1}}
+    if {![catch {datasheet::twin_point $kit_lib $twin} message]} {
+        check::fail "a fed-back maj3_1 ahead of a21o_1 gave figures"
+    }
+    check::expect {[string match "*maj3_1 is fed back*" $message]} "$message"
+}
+
+# Each cell of states.lib holds A to X fall tables under the whens of its
+# name, one value each, and C is held high as before a fall of the TH22 twin.
+proc chosen {cell {levels {C 1}}} {
+    set path [file join $::cases states.lib]
+    set templates [dict create delay_2x2 [liberty::template [files::read $path] delay_2x2]]
+    return [datasheet::slowest [liberty::cell $path $cell] A timing cell_fall $levels 0.01 0.001 $templates]
+}
+
+check::case allowed_state_faster {
+    check::near [chosen allowed_fast] 0.300 1e-9 "!B&C at 0.300 beside B&!C at 0.400"
+    check::near [chosen allowed_fast {}] 0.400 1e-9 "the same with no feedback"
+}
+
+check::case allowed_state_slower {
+    check::near [chosen allowed_slow] 0.400 1e-9 "!B&C at 0.400 beside B&!C at 0.300"
+    check::near [chosen allowed_slow {}] 0.400 1e-9 "the same with no feedback"
+}
+
+check::case slowest_of_allowed_states {
+    check::near [chosen two_allowed_first] 0.350 1e-9 "!B&C at 0.350 and B&C at 0.300"
+    check::near [chosen two_allowed_last] 0.350 1e-9 "!B&C at 0.300 and B&C at 0.350"
+}
+
+check::case table_without_when_is_taken {
+    check::near [chosen no_condition] 0.370 1e-9 "a lone table without a when"
+}
+
+check::case undecidable_when_fails {
+    foreach {cell pattern} {
+        mixed_when       "*both with and without C = 1*"
+        forbidden_only   "*no cell_fall table from A in a side state with C = 1*"
+        never_true       "*holds in no side state*"
+        bare_beside_when "*without a when beside 1*"
+    } {
+        if {![catch {chosen $cell} message]} {
+            check::fail "$cell gave a figure"
+        }
+        check::expect {[string match $pattern $message]} "$cell: $message"
+    }
+    if {![catch {chosen allowed_fast {D 1}} message]} {
+        check::fail "a feedback pin that the cell lacks was held"
+    }
+}
+
+check::case garbled_when_fails {
+    foreach {cell pattern} {
+        doubled_and  "*does not parse*"
+        open_bracket "*does not parse*"
+        unknown_pin  "*names D*"
+        star_and     "*holds '\\*'*"
+    } {
+        if {![catch {chosen $cell} message]} {
+            check::fail "$cell gave a figure"
+        }
+        check::expect {[string match $pattern $message]} "$cell: $message"
+    }
 }
 
 check::case twin_cell_off_every_path_fails {

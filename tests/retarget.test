@@ -138,6 +138,63 @@ check::case y_delta_at_top_refused {
 }
 
 # ==============================================================================
+# Table floors
+# ==============================================================================
+# tech/target.rules holds the kit's li.3 (0.17 um) and li.1 (0.17 um) as the
+# floors of the li1 spacing and width.
+check::case spacing_under_floor_refused {
+    refused spacing_under floor_spacing_under \
+        {fu_inv_1: .*fu_inv_1.rules:\d+: spacing li1 0.165 um is under its floor of 0.17 um \(li.3\)}
+}
+
+check::case spacing_at_floor_accepted {
+    accepted spacing_at floor_spacing_at
+}
+
+check::case spacing_over_floor_accepted {
+    accepted spacing_over floor_spacing_over
+}
+
+check::case width_under_floor_refused {
+    refused width_under floor_width_under {width li1 0.165 um is under its floor of 0.17 um \(li.1\)}
+}
+
+check::case width_at_floor_accepted {
+    accepted width_at floor_width_at
+}
+
+check::case spacing_negative_refused {
+    refused spacing_negative spacing_negative {:\d+: spacing li1 -1 um is negative; its floor is 0.17 um \(li.3\)}
+}
+
+check::case spacing_not_a_number_refused {
+    refused spacing_not_a_number spacing_not_a_number {spacing li1 '0.1x7' is not a length in um; its floor is 0.17 um}
+}
+
+check::case spacing_of_unknown_layer_refused {
+    refused spacing_unknown_layer spacing_unknown_layer {:\d+: spacing met2 has no floor}
+}
+
+check::case unknown_setting_refused {
+    refused setting_unknown setting_unknown {:\d+: unknown setting or keyword 'pitch'}
+}
+
+# A good run leaves the cell and its snap log; a refused one in the same
+# folder must leave neither.
+check::case refusal_removes_layout_and_log {
+    lassign [stretch twice floor_spacing_at] code output target
+    set log [file rootname $target].snap
+    check::expect {$code == 0 && [file exists $target] && [file exists $log]} "the good run left no cell or log: $output"
+    set folder [file dirname [file dirname $target]]
+    file copy -force [file join $::cases floor_spacing_under.rules] [file join $folder rules fu_inv_1.rules]
+    lassign [check::run tclsh [file join $::root retarget retarget.tcl] stretch fu_inv_1 \
+        -layouts [file join $folder layouts] -rules [file join $folder rules] -out [file join $folder out]] code output
+    check::expect {$code != 0} "the table under its floor was accepted"
+    check::expect {![file exists $target]} "the refused run left the cell of the good run"
+    check::expect {![file exists $log]} "the refused run left the snap log of the good run"
+}
+
+# ==============================================================================
 # One stretch by hand
 # ==============================================================================
 # Input A's li1 ends at x 0.775 in the source (track 0.69 plus 0.085). The cuts
@@ -217,6 +274,60 @@ check::case tie_toward_a_stopped {
 }
 
 # ==============================================================================
+# Rails after the stretch
+# ==============================================================================
+# fu_th23_1's inner met1 ends at y 2.34, 0.14 um under the source rail at
+# 2.48. With all 0.61 um of the y delta below it, it ends at 2.95, and the
+# redrawn rail starts at 3.33 - 0.245 = 3.085, 0.135 um away (m1.2).
+check::case rail_spacing_short_refused {
+    lassign [stretch_cell rail_short fu_th23_1 th23_rail_short] code output folder
+    check::expect {$code != 0} "the table was accepted"
+    check::expect {[regexp {fu_th23_1: metal1 \(1\.425 2\.310 7\.520 2\.340\) lies 0\.135 um from the top met1 rail after the stretch, under the 0\.140 um of m1\.2; move 0\.005 um of y delta to cuts at or above y = 2\.340} $output]} \
+        "no refusal naming the met1 and its cut: $output"
+    check::expect {![file exists [file join $folder fu_th23_1.mag]]} "a target layout was left"
+}
+
+# With 0.005 um of the delta above it, the gap is exactly 0.14 um.
+check::case rail_spacing_at_limit_accepted {
+    lassign [stretch_cell rail_at fu_th23_1 th23_rail_at] code output folder
+    check::expect {$code == 0} "refused: $output"
+}
+
+# ==============================================================================
+# Case cells through signoff
+# ==============================================================================
+# The pad table of fu_th22_1 and the rail table at the limit of fu_th23_1
+# must give cells that pass signoff's drc, lvs and lef checks, between
+# target fu_tap cells.
+check::case pad_and_rail_cases_pass_signoff {
+    set folder [file join $scratch signoff]
+    file delete -force $folder
+    file mkdir [file join $folder mag]
+    foreach {cell table} {fu_th22_1 th22_pin_pads fu_th23_1 th23_rail_at} {
+        lassign [stretch_cell signoff_$cell $cell $table] code output made
+        check::expect {$code == 0} "$table refused: $output"
+        file copy [file join $made $cell.mag] [file join $folder mag $cell.mag]
+    }
+    lassign [check::run tclsh [file join $root retarget retarget.tcl] stretch fu_tap -out [file join $folder mag]] code output
+    check::expect {$code == 0} "fu_tap refused: $output"
+    set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    foreach cell {fu_th22_1 fu_th23_1 fu_tap} {
+        set ::env(CELL) $cell
+        set ::env(LIBRARY) target
+        set ::env(LAYOUTS) [file join $folder mag]
+        set ::env(BUILD) [file join $folder]
+        lassign [check::run magic -dnull -noconsole -rcfile $magicrc [file join $root magic views.tcl] < /dev/null] code output
+        check::expect {$code == 0 && [file exists [file join $folder gds $cell.gds]]} "no views of $cell: [string range $output end-300 end]"
+    }
+    cd $root
+    lassign [check::run signoff run [file join tests cases retarget cells.toml] --only drc,lvs,lef] code output
+    foreach check {drc lvs lef} {
+        check::expect {[regexp -line "^PASS  $check " $output]} "signoff $check did not pass: $output"
+    }
+    check::expect {[regexp -line {^SIGNOFF PARTIAL } $output]} "no verdict from signoff: $output"
+}
+
+# ==============================================================================
 # Magic batch
 # ==============================================================================
 check::case same_in_magic_batch {
@@ -252,8 +363,8 @@ proc small_layout {pin others} {
     return $layout
 }
 
-proc snapped {layout} {
-    set table [dict create settings [dict create spacing [dict create li1 34]]]
+proc snapped {layout {width 34}} {
+    set table [dict create settings [dict create spacing [dict create li1 34] width [dict create li1 $width]]]
     return [snap::pins $layout $::target_template $table small]
 }
 
@@ -281,6 +392,44 @@ check::case snap_smaller_pad_right {
 check::case snap_smaller_pad_up {
     lassign [snapped [small_layout {31 242 65 320} {{31 150 65 200}}]] grown log misses
     check::expect {[regexp {pad 0\.155 1\.210 0\.325 1\.750 reaches \(0\.240, 1\.665\)} [join $log]]} "$log"
+}
+
+# A table that raises the li1 width to 0.20 um widens the upward pad of the
+# 0.17 um wide pin by 0.015 um on each side.
+check::case snap_pad_keeps_table_width {
+    lassign [snapped [small_layout {31 242 65 276} [list {31 150 65 200} {175 200 209 300}]] 40] grown log misses
+    check::expect {[regexp {pad 0\.140 1\.210 0\.340 1\.750 reaches \(0\.240, 1\.665\)} [join $log]]} "$log"
+}
+
+# The pin's own li1 runs right from the pin and up in a column to y 1.55.
+# With the column at x 0.49 to 0.59, the pad up from the pin (x 0.155 to
+# 0.325) would lie 0.165 um from it, so the two are merged into one
+# rectangle, x 0.155 to 0.59 and y 1.21 to 1.75. With the column 0.005 um
+# further right the pad keeps the 0.17 um and is drawn alone. Other nets
+# below and to the right leave only the way up.
+set fences {{31 150 65 200} {175 200 209 300}}
+check::case snap_pad_merged_with_own_shape {
+    set column {{65 242 118 260} {98 260 118 310}}
+    lassign [snapped [small_layout {31 242 65 276} [list {*}$column {*}$::fences]]] grown log misses
+    check::expect {[llength $misses] == 0} "the pin was left short: $log"
+    check::expect {[regexp {pad 0\.155 1\.210 0\.590 1\.750 reaches \(0\.240, 1\.665\)} [join $log]]} "$log"
+}
+
+check::case snap_pad_at_own_spacing_alone {
+    set column {{65 242 119 260} {99 260 119 310}}
+    lassign [snapped [small_layout {31 242 65 276} [list {*}$column {*}$::fences]]] grown log misses
+    check::expect {[llength $misses] == 0} "the pin was left short: $log"
+    check::expect {[regexp {pad 0\.155 1\.210 0\.325 1\.750 reaches \(0\.240, 1\.665\)} [join $log]]} "$log"
+}
+
+# Another net 0.05 um right of the merged pad, and 0.17 um above the column,
+# stops the merged pad, although the pad alone would keep the spacing to
+# it, so the pin stays a miss.
+check::case snap_merged_pad_stopped_by_other_net {
+    set column {{65 242 118 260} {98 260 118 310}}
+    lassign [snapped [small_layout {31 242 65 276} [list {*}$column {*}$::fences {128 344 163 380}]]] grown log misses
+    check::expect {[llength $misses] == 1} "a pad was drawn: $log"
+    check::expect {[regexp {pad to \(0\.240, 1\.665\) stopped 0\.050 um from another net} [join $log]]} "$log"
 }
 
 # The PMOS of fu_inv_1 starts at 1.485 and must reach 1.84: a table that
