@@ -70,7 +70,7 @@ The table below sets each logic cell beside its kit twin at tt_025C_1v80, at an 
 The twin is the kit cell extracted from the kit's own layout by `signoff extract signoff/kit.toml`, with capacitance only as signoff extracts the furow cells, and characterised by `make twins` with the same decks, grid and simulator options as the furow cells.
 The furow figures are read from lib/source/furow_source__tt_025C_1v80.lib, which signoff's rebuilt check holds to the Liberty written in the same run, and the twin's from build/lib/kit/kit_twins__tt_025C_1v80.lib.
 The ratio row gives the furow figure over the twin's.
-The table was written by `make datasheet` from the Liberty of the build of commit COMMIT, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
+The table was written by `make datasheet` from the Liberty of the build of commit 581ebd9, and the test committed_tables_are_current of tests/datasheet.test writes it again from each run's own Liberty and fails if it differs.
 The last row of each group repeats the twin from the kit's shipped Liberty, which the kit's own models and layout do not reproduce: extracted and characterised here, inv_1 rises in 67.3 ps where its shipped table gives 56.6 ps.
 
 The arcs are A to Y for the inverters and A to Z for the furow gates, with the rise table under the side states in which A raises Z (B for fu_th22_1, B and C unequal for fu_th23_1, B or C for fu_th33w2_1) and the fall table under B and C low.
@@ -103,7 +103,7 @@ fu_th23_1 takes 0.89 of the area of its three-cell twin, 0.62 of its energy and 
 It rises 9% later than the twin and its output transitions are 1.60 and 2.44 times the twin's, because its inverter drives four feedback gates and the met1 wire that carries Z across the cell besides the load: the extracted netlist of commit 61246e6 holds 2.97 fF of wiring on Z, against 0.82 fF in fu_th22_1.
 fu_th33w2_1 compares with its twin in the same way, at 0.65 of its area, 0.50 of its energy, 0.85 of its input capacitance and 0.51 of its fall delay, and 1.05 times its rise delay; with no met1 inside, its Z carries 1.53 fF of wiring in the same netlists.
 
-The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test, in the run of commit COMMIT).
+The energy and capacitance figures of the inverters, and their ratio, agree within 5% with a second simulation that integrates the supply and input currents at a fixed 1 ps step (tests/ratios.test, in the run of commit 581ebd9).
 
 5 Characterisation
 ==================
@@ -137,7 +137,7 @@ Their runs take the option -split 1 of char/characterise.tcl, so every arc of a 
 `signoff run signoff/kit.toml` judges them in every run of .ci/run.
 Its reference check holds their delay and transition tables to the kit's shipped tables, and at tt_025C_1v80 they lie a median 7.94% from them, within the 10% allowed.
 At ss_100C_1v60 they lie a median 11.46% from the kit's tables (inv_1 is furthest, at 19%), so the ss twin Liberty is left out of signoff/kit.toml and stands as a row of signoff/pending.
-These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty of the build of commit COMMIT.
+These medians were measured by signoff 1.6c, with the ss Liberty given, on the twins' Liberty of the build of commit 581ebd9.
 The kit's ss table is the one that is off, because sky130_fd_sc_hd__inv_1 at 0.01 ns and 25.4 fF rises in 290 ps and falls in 142 ps in the characteriser and in an independent ngspice run alike, against 245 and 181 ps interpolated in the kit's ss table, and tests/kit_ss.test holds all three within 1%.
 
 Each threshold gate has an own bench that drives it through every input edge of every reachable state in one ngspice session per corner, the partial-NULL holds included, and samples Z 0.1 ns before each 2 ns step ends.
