@@ -210,45 +210,53 @@ fu_fill       75
 7 Budgets
 =========
 
-The stage times below were measured by `.ci/run` on clean clones, each once on all eight cores of the build machine and once on two (taskset -c 0,1).
-Commit f52fa4d holds the four cells, the block, the check harness and the eight fault entries of the six release 1 faults.
-Commit 0c1cece adds the kit twins, their characterisation (the stage kit twins) and the whole run of signoff/kit.toml.
-Commit 898b7fb adds fu_th23_1 and fu_th33w2_1, the carry-chain block and the kit twin o21a_1.
-The source configuration ended in SIGNOFF PASS in all nine runs, and from 0c1cece on the kit configuration ended in SIGNOFF OPEN on its one pending row (section 5).
-Commit 1ea5289 adds the retargeter, the target library of four cells (the stage target library builds it with `make LIBRARY=target`) and the whole run of signoff/target.toml, which ended in SIGNOFF OPEN on its one pending row (section 8).
-Layout-search processes left from drawing the new cells shared the machine with the 8-core run of 898b7fb for its first two minutes, with its 2-core run for most of its length (they were not bound to the two cores of that run), and with the 8-core run of 1ea5289 for its first five minutes, so those three columns are high, most of all in characterisation and kit twins.
-During the 2-core run of 1ea5289 other work ran only bound to the other six cores, and the machine ran nothing else during the 8-core run of 02b96e8, which holds the same stages as 1ea5289 with the redrawn fu_th33w2_1 and two more retargeter tests, so those two columns are the ones to plan by.
-Commits 0ce65bb and f479fe3 add the rule tables of fu_th23_1 and fu_th33w2_1, so the target library holds all six cells, the target block (the stage target block places and routes it), the three target fault entries and the retarget report with its tests.
-The runs were made at f479fe3, and its target configuration ended in SIGNOFF OPEN on the one fault that is not caught (section 8) in both, the machine ran nothing else during its 8-core run, and during its 2-core run other work ran only bound to two of the other six cores.
+CI must finish within 60 minutes on a build machine of eight cores or of two, so the budget is kept in core time, and .ci/run prints the wall time of each stage and the size of build/.
+The stage times below were measured by .ci/run on clean clones of commit 2007d96, once on all eight cores of the build machine and once on two (taskset -c 0,1), with nothing else running on the machine during either run.
+In both runs the source and target configurations ended in SIGNOFF PASS and the kit configuration in SIGNOFF OPEN on its one pending row (section 5), and build/ held 78 MB at the end.
 
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Stage               f52fa4d, 8   f52fa4d, 2   0c1cece, 8   0c1cece, 2   898b7fb, 8   898b7fb, 2   1ea5289, 8   1ea5289, 2   02b96e8, 8   f479fe3, 8   f479fe3, 2
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-views               2            1            1            2            2            3            2            3            1            1            3
-implant check       0            1            0            0            0            0            0            0            0            1            0
-extraction          4            5            3            8            10           16           11           13           4            6            17
-characterisation    36           85           28           65           95           466          262          301          75           120          340
-kit twins                                     88           220          95           935          111          326          85           127          381
-routed block        68           50           51           49           53           124          63           56           47           56           52
-build (rest)        1            0            0            0            0            0            0            0            0            0            0
-target block                                                                                                                             60           52
-target library                                                                                    33           79           23           127          325
-target implants                                                                                   0            0            0            1            0
-tests               227          222          186          234          273          281          241          257          239          307          272
-report              9            9            7            10           11           9            9            8            9            12           13
-signoff             53           85           41           95           113          135          68           115          58           86           115
-signoff, kit twins                            8            11           13           18           9            15           7            8            13
-signoff, target                                                                                   13           24           13           52           72
-total               401          458          413          694          665          1988         822          1197         562          964          1655
-build/ (MB)         24           24           28           28           56           56           62           62           62           76           76
-==================  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+==================  =================  =================
+Stage of .ci/run    8 cores (s)        2 cores (s)
+==================  =================  =================
+views               1                  2
+implant check       1                  1
+extraction          4                  13
+characterisation    67                 269
+kit twins           81                 320
+routed block        49                 54
+build (rest)        0                  0
+target block        49                 48
+target library      88                 268
+target implants     0                  0
+tests               243                268
+report              6                  11
+signoff             56                 113
+signoff, kit twins  7                  15
+signoff, target     37                 66
+total               689                1448
+==================  =================  =================
 
-Times are wall seconds, and the column heads give the commit and the number of cores.
-In the 2-core run of 1ea5289, characterisation of the six furow cells at two corners took about 10 core-minutes, most of it for the three-input gates, and the five kit twins about 11 core-minutes, because maj3_1, or3_1, a21o_1 and o21a_1 have three inputs each and their ss decks run long.
-The routed block of 32 logic cells took 56 s on two cores, and the target library of four cells 79 s, of which retargeting takes under a second.
-At f479fe3 on two cores the target library of six cells took 325 s, nearly all of it characterisation, and the target block 52 s.
-The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulation of tests/ratios.test.
-A whole run on two cores took 28 minutes at f479fe3, inside the 60 minutes allowed, and the two characterisations and the kit twins are the stages to watch as the cell list grows.
+The plan prices the finished libraries (twelve cells in each, three corners, hd twins at tt and ss and hs twins at tt) from an earlier measured run, once at the cost of a transient today and once after the characteriser's core time has been cut by a third.
+The table below sets the 2-core run of 2007d96 beside those planned figures, with the stages of .ci/run grouped as the plan groups them.
+
+=============================  ===============================================  ===========  ================  =====================
+Budget group                   Stages of .ci/run                                2 cores (s)  Planned, today's  Planned, after the
+                                                                                             speed (s)         one-third cut (s)
+=============================  ===============================================  ===========  ================  =====================
+characterisation, source       characterisation                                 269          1060              710
+target library                 target library, target implants                  268          1180              790
+kit twins, hd, tt and ss       kit twins                                        320          800               540
+kit twins, hs, tt              none yet                                                      400               270
+two routed blocks              routed block, target block                       102          150               150
+tests and report               tests, report                                    279          300               200
+signoff, three configurations  signoff, signoff kit twins, signoff target       194          340               340
+views, extraction, implants    views, implant check, extraction, build (rest)   16           30                30
+total                                                                           1448         4260              3030
+=============================  ===============================================  ===========  ================  =====================
+
+Today's run of six cells at two corners takes 24 minutes on two cores and 11.5 minutes on eight.
+At today's speed the finished libraries would take about 71 minutes on two cores, over the 60 allowed, and the three characterisation groups (source, target and twins) account for 3440 s of the 4260.
+That is why the characteriser's core time is to be cut by a third before the cell list doubles, which brings the planned total to about 51 minutes, and the cut stands open in signoff/pending as furow:budget:characterisation.
+The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulations of tests/ratios.test, tests/datasheet.test and tests/kit_ss.test.
 
 8 Target library
 ================

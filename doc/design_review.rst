@@ -63,7 +63,7 @@ Where the part that a finding touches is not built yet, the row names the signof
      - signoff copies the project and build/ for every fault, so seven faults on a 2 GB build need 14 GB at peak.
      - medium
      - Decks and ngspice output are deleted once read and flow intermediates are removed, so build/ stays small.
-     - The size of build/ printed by .ci/run (24 MB at f52fa4d with eight fault entries, datasheet section 7).
+     - The size of build/ printed by .ci/run (78 MB at 2007d96 with eleven fault entries, datasheet section 7).
    * - R10
      - The n-tap fault's routed entry needs the block GDS rebuilt in the fault's copy, a third flow run that no budget held, started beside the other faults.
      - medium
