@@ -289,6 +289,7 @@ a setting under its floor                           spacing_under_floor_refused,
 a setting that is negative or no number             spacing_negative_refused, spacing_not_a_number_refused
 a setting or layer that has no floor                unknown_setting_refused, spacing_of_unknown_layer_refused
 li1 or met1 under the spacing from a redrawn rail   rail_spacing_short_refused
+a shape lifted off the rail it touched              rail_touch_lost_refused
 ==================================================  ======================================================================
 
 A cut on a gate's right edge, 0.005 um left of its left edge, through a rail mcon (which is redrawn) or in a window of one grid step is accepted, as is a table that leaves the NMOS exactly 0.34 below the target nwell, one that sets a spacing or width at its floor or 0.005 um over it, and one that leaves a met1 shape exactly 0.14 um from a rail, and the tests hold each of these too.
@@ -315,6 +316,7 @@ A shape that sat exactly at the spacing from a source rail, such as the inner me
 After the stretch every li1 and met1 shape, contacts included, is therefore held to the redrawn rails of its layer, and a table that leaves one under the spacing is refused with the shape and the delta it needs.
 A shape that touched a source rail must still touch it.
 fu_th23_1 with all 0.61 um of the y delta below its inner met1 is refused at 0.135 um, and with 0.005 um of the delta above it is accepted at 0.14 um.
+fu_inv_1's li1 strap that ends on the top rail at 2.635 is lifted 0.005 um off the redrawn rail by a cut at 2.635, which is refused, and stays on it with the cut at 2.63.
 
 A pin under two target crossings is grown by a pad from one of its li1 shapes to the next track crossing.
 The nets are found from the cell's li1 and contact shapes, a pad that would come within the li1 spacing of another net is not drawn, and every stop is logged with its gap in build/target/mag/CELL.snap, where a pin left under two crossings is written as a miss.

@@ -208,7 +208,7 @@ No refusal was stricter than needed: the closest, a PMOS 0.095 um inside the nwe
      - The redrawn met1 rail is 0.49 um wide against 0.48 um in the source, so its inner edge moves 0.005 um into the cell. fu_th23_1's inner met1 lies 0.14 um from both rails, and its committed table with the y cuts replaced by cut y 0.100 0.105 and cut y 1.400 0.505 was accepted and failed m1.2 at (4.672, 3.017).
      - high
      - After the stretch every li1 and met1 shape is held to the redrawn rails, and a table that leaves one under the spacing is refused with the shape and the delta it needs.
-     - tests/retarget.test, cases rail_spacing_short_refused (that table, 0.135 um), rail_spacing_at_limit_accepted (0.14 um) and pad_and_rail_cases_pass_signoff (the table at the limit through signoff's drc, lvs and lef checks).
+     - tests/retarget.test, cases rail_spacing_short_refused (that table, 0.135 um), rail_spacing_at_limit_accepted (0.14 um), rail_touch_kept_accepted and rail_touch_lost_refused (a strap that must stay on its rail) and pad_and_rail_cases_pass_signoff (the table at the limit through signoff's drc, lvs and lef checks).
    * - R26
      - The snapper checked a pad only against other nets, so two pads of one pin could leave a notch under li.3. fu_th22_1 with cut x 0.025 0.070, cut x 1.505 0.095, cut x 1.965 0.015, cut y 0.180 0.120 and cut y 1.005 0.490 was accepted with its Z pads 0.095 um apart.
      - high

@@ -284,14 +284,7 @@ proc datasheet::allowed_groups {group input kind table fixed} {
         lappend wanted "$name = $level"
     }
 
-    set found {}
-    foreach arc [liberty::children $pin $kind] {
-        set attributes [dict get $arc attributes]
-        if {[dict exists $attributes related_pin] && [dict get $attributes related_pin] eq $input
-            && [llength [liberty::children $arc $table]]} {
-            lappend found $arc
-        }
-    }
+    set found [liberty::arcs_with $pin $kind $input $table]
     if {[llength $found] == 0} {
         error "$cell has no $kind group from $input with a $table table"
     }

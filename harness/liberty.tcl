@@ -205,10 +205,9 @@ proc liberty::arc {pin kind related {when ""}} {
     return [lindex $found 0]
 }
 
-# The one timing or internal_power group of a pin from the related pin that
-# holds the named table, whatever its when condition. A table held under two
-# conditions is refused, because a single point would then be a choice.
-proc liberty::arc_with {pin kind related table} {
+# Every timing or internal_power group of a pin from the related pin that
+# holds the named table, whatever its when condition.
+proc liberty::arcs_with {pin kind related table} {
     set found {}
     foreach group [children $pin $kind] {
         set attributes [dict get $group attributes]
@@ -217,6 +216,13 @@ proc liberty::arc_with {pin kind related table} {
             lappend found $group
         }
     }
+    return $found
+}
+
+# The one such group. A table held under two conditions is refused, because
+# a single point would then be a choice.
+proc liberty::arc_with {pin kind related table} {
+    set found [arcs_with $pin $kind $related $table]
     if {[llength $found] != 1} {
         error "liberty: pin [dict get $pin name] has [llength $found] $kind groups from $related with a $table table"
     }

@@ -98,12 +98,16 @@ proc snap::crossings {rects boxes} {
 }
 
 # ---- snapping ---------------------------------------------------------------
+proc snap::bounds {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
 # A pad from a shape of the pin out to a crossing box, at least the table's
 # li1 width across.
 proc snap::pad {rect box width} {
-    lassign $rect x1 y1 x2 y2
-    lassign $box bx1 by1 bx2 by2
-    set pad [list [expr {min($x1, $bx1)}] [expr {min($y1, $by1)}] [expr {max($x2, $bx2)}] [expr {max($y2, $by2)}]]
+    set pad [bounds $rect $box]
     foreach low {0 1} high {2 3} {
         set short [expr {$width - ([lindex $pad $high] - [lindex $pad $low])}]
         if {$short > 0} {
@@ -114,31 +118,14 @@ proc snap::pad {rect box width} {
     return $pad
 }
 
-proc snap::bounds {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
-}
-
-# The first shape that a pad comes closer to than the spacing without
-# touching it, as {rect gap}, or "".
-proc snap::too_near {pad shapes spacing} {
+# The first shape that a pad comes closer to than the spacing, as {rect gap},
+# or "". Shapes of the pin's own net may touch the pad; another net's may not.
+proc snap::near {pad shapes spacing {own 0}} {
     foreach shape $shapes {
-        if {[touch $pad $shape]} continue
+        if {$own && [touch $pad $shape]} continue
         lassign [gaps $pad $shape] dx dy
         if {$dx < $spacing && $dy < $spacing} {
             return [list $shape [expr {max($dx, $dy)}]]
-        }
-    }
-    return ""
-}
-
-# Another net's shape that a pad touches or comes near, as {rect gap}, or "".
-proc snap::blocked {pad others spacing} {
-    foreach other $others {
-        lassign [gaps $pad $other] dx dy
-        if {$dx < $spacing && $dy < $spacing} {
-            return [list $other [expr {max($dx, $dy)}]]
         }
     }
     return ""
@@ -192,12 +179,12 @@ proc snap::pins {layout template table cell} {
                     # merged with each own shape it would leave a notch against
                     set stop ""
                     for {set merges 0} {$merges <= [llength $own]} {incr merges} {
-                        set near [blocked $pad $others $spacing]
+                        set near [near $pad $others $spacing]
                         if {$near ne ""} {
                             set stop "stopped [stretch::um [lindex $near 1]] um from another net"
                             break
                         }
-                        set near [too_near $pad $own $spacing]
+                        set near [near $pad $own $spacing 1]
                         if {$near eq ""} {
                             set stop ""
                             break

@@ -293,6 +293,18 @@ check::case rail_spacing_at_limit_accepted {
     check::expect {$code == 0} "refused: $output"
 }
 
+# fu_inv_1's li1 strap from the PMOS ends on the top li1 rail at 2.635. A
+# cut at 2.63 moves it with the rail, and one at 2.635 leaves it 0.005 um
+# short of the redrawn rail, an open that DRC alone would not see.
+check::case rail_touch_kept_accepted {
+    accepted rail_touch_kept rail_touch_kept
+}
+
+check::case rail_touch_lost_refused {
+    refused rail_touch_lost rail_touch_lost \
+        {locali \(0\.290 2\.415 0\.460 2\.635\) touches the top li1 rail in the source and lies 0\.005 um from it}
+}
+
 # ==============================================================================
 # Case cells through signoff
 # ==============================================================================
