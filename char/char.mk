@@ -11,7 +11,7 @@ CHAR_LIBS     := $(CORNERS:%=$(CHAR_OUT)/furow_$(LIBRARY)__%.lib)
 CHAR_TYPICAL  := $(CHAR_OUT)/furow_$(LIBRARY)__$(firstword $(filter tt_%,$(CORNERS))).lib
 CHAR_VERILOG  := $(CHAR_OUT)/furow_$(LIBRARY).v
 CHAR_CONFIG   := signoff/$(LIBRARY).toml
-CHAR_COMMON   := char/common.tcl char/model.tcl
+CHAR_COMMON   := char/common.tcl char/model.tcl char/device_models.tcl
 
 # ---- kit twins ----------------------------------------------------------------
 # Kit cells that the datasheet sets beside furow cells. They are extracted from
@@ -57,13 +57,15 @@ $(BUILD)/extracted/sky130_fd_sc_hd__%.spice: $(TWIN_CONFIG)
 	@signoff extract $(TWIN_CONFIG) sky130_fd_sc_hd__$*
 
 # ---- ngspice runs -----------------------------------------------------------
-# One rule for each cell, corner and run, so make -j spreads the decks.
+# One rule for each cell, corner and run, so make -j spreads the decks. The
+# shell's times, written to cpu beside the result, give the run's core time.
 # Arguments: cell, corner, run, folder of state tables, further options.
 define char_run
 $(CHAR_RESULTS)/$(1)/$(2)/$(3)/result: $(BUILD)/extracted/$(1).spice $(4)/$(1).table \
                                        char/characterise.tcl $(CHAR_COMMON)
 	@echo "char   $(1) $(2) $(3)"
-	@tclsh char/characterise.tcl -cell $(1) -corner $(2) -pin $(3) -tables $(4) -netlist $$< -out $$(@D) $(5)
+	@tclsh char/characterise.tcl -cell $(1) -corner $(2) -pin $(3) -tables $(4) -netlist $$< -out $$(@D) $(5) \
+	    && times > $$(@D)/cpu
 endef
 
 char_cell = $(firstword $(subst /, ,$(1)))

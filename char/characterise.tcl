@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] device_models.tcl]
 
 namespace eval char {}
 
@@ -42,10 +43,9 @@ proc char::supply_volts {port vdd} {
 }
 
 # ---- deck header ------------------------------------------------------------
-proc char::header {title corner netlist} {
-    variable models
+proc char::header {title corner netlist models} {
     set lines [list "* $title" \
-        ".lib \"[char::expand $models]\" [dict get $corner process]" \
+        ".include \"[file normalize $models]\"" \
         ".include \"[file normalize $netlist]\"" \
         ".temp [dict get $corner temperature]" \
         ".param vdd=[dict get $corner vdd]"]
@@ -90,15 +90,6 @@ proc char::timing {slew load edges thresholds step} {
 }
 
 # ---- timing deck ------------------------------------------------------------
-# Pads every path to the same number of vectors by repeating its first, so the
-# measured edge always falls in the last slot.
-proc char::padded {path length} {
-    while {[llength $path] < $length} {
-        set path [linsert $path 0 [lindex $path 0]]
-    }
-    return $path
-}
-
 # Switching cases run on the whole grid, or on the given points only. Edges
 # that switch nothing run at the lightest load, for capacitance and energy.
 proc char::runs_of {model pin grid points} {
@@ -131,43 +122,27 @@ proc char::runs_of {model pin grid points} {
     return $runs
 }
 
-proc char::timing_deck {model corner netlist ports pin runs thresholds step} {
+# One transient a run. The deck is parsed once: each run sets its sources'
+# levels and its load with alter, which needs no reset, and its path is its
+# own, so a run takes one slot for each vector it walks and the measured edge
+# falls in its last slot.
+proc char::timing_deck {model corner netlist models ports pin runs thresholds step} {
+    variable quick_ramp
     set vdd [dict get $corner vdd]
     set inputs [dict get $model inputs]
     set outputs [dict get $model outputs]
-    set length 0
-    foreach run $runs {
-        set length [expr {max($length, [llength [dict get $run case path]])}]
-    }
-    set edges [expr {$length - 1}]
 
-    set lines [char::header "[dict get $model cell] pin $pin at [dict get $corner name]" $corner $netlist]
+    set lines [char::header "[dict get $model cell] pin $pin at [dict get $corner name]" $corner $netlist $models]
     lappend lines ".option method=[set char::method] reltol=[set char::reltol] [set char::tolerances] noinit"
 
-    # parameters and sources
-    set parameters "ramp=1e-10 load=1e-15 quick=[set char::quick_ramp]"
-    for {set k 1} {$k <= $edges} {incr k} {
-        append parameters " t$k=[expr {$k * 1e-9}]"
-    }
-    foreach input $inputs {
-        for {set k 0} {$k <= $edges} {incr k} {
-            append parameters " level_[char::node $input]_$k=0"
-        }
-    }
-    lappend lines ".param $parameters"
+    # sources and loads, which every run alters before its transient
     lappend lines "xdut [join [lmap port $ports {char::node $port}]] [dict get $model cell]"
     lappend lines {*}[char::supplies $model $ports "" $vdd]
     foreach input $inputs {
-        set node [char::node $input]
-        set points "0 {level_${node}_0*vdd}"
-        for {set k 1} {$k <= $edges} {incr k} {
-            set ramp [expr {$k == $edges ? "ramp" : "quick"}]
-            append points " {t$k} {level_${node}_[expr {$k - 1}]*vdd} {t$k+$ramp} {level_${node}_$k*vdd}"
-        }
-        lappend lines "v$node $node 0 pwl($points)"
+        lappend lines "v[char::node $input] [char::node $input] 0 pwl(0 0 1 0)"
     }
     foreach output $outputs {
-        lappend lines "cload_[char::node $output] [char::node $output] 0 {load}"
+        lappend lines "cload_[char::node $output] [char::node $output] 0 1e-15"
     }
 
     # charge integrators
@@ -195,23 +170,24 @@ proc char::timing_deck {model corner netlist ports pin runs thresholds step} {
     set expected {}
     set number 0
     foreach run $runs {
-        set path [char::padded [dict get $run case path] $length]
+        set path [dict get $run case path]
+        set edges [expr {[llength $path] - 1}]
         set times [char::timing [dict get $run slew] [dict get $run load] $edges $thresholds $step]
-        set alter [list "ramp=[dict get $times ramp]" "load=[dict get $run load]"]
-        foreach time [dict get $times times] k [lsearch -all [dict get $times times] *] {
-            lappend alter "t[expr {$k + 1}]=$time"
-        }
         foreach input $inputs at [lsearch -all $inputs *] {
-            foreach vector $path k [lsearch -all $path *] {
-                lappend alter "level_[char::node $input]_$k=[lindex $vector $at]"
+            set levels [lmap vector $path {expr {[lindex $vector $at] * $vdd}}]
+            set points [list 0 [lindex $levels 0]]
+            foreach time [dict get $times times] k [lsearch -all [dict get $times times] *] {
+                set ramp [expr {$k == $edges - 1 ? [dict get $times ramp] : $quick_ramp}]
+                lappend points $time [lindex $levels $k] [expr {$time + $ramp}] [lindex $levels $k+1]
             }
+            lappend lines "alter @v[char::node $input]\[pwl\] = \[ [join $points] \]"
         }
-        foreach item $alter {
-            lappend lines "alterparam $item"
+        foreach output $outputs {
+            lappend lines "alter cload_[char::node $output] = [dict get $run load]"
         }
         set last [dict get $times last]
         set stop [dict get $times stop]
-        lappend lines "reset" "tran [expr {[dict get $times most] / 10}] $stop 0 [dict get $times most]"
+        lappend lines "tran [expr {[dict get $times most] / 10}] $stop 0 [dict get $times most]"
 
         # ngspice may end a hair short of the stop time, so the end is read just before it
         set end [expr {$stop - 1e-12}]
@@ -249,10 +225,10 @@ proc char::timing_deck {model corner netlist ports pin runs thresholds step} {
 # ---- leakage deck -----------------------------------------------------------
 # One instance for each reachable state, each with its own supplies. Outputs
 # are preset to their stored levels, since a holding gate has two solutions.
-proc char::leakage_deck {model corner netlist ports} {
+proc char::leakage_deck {model corner netlist models ports} {
     variable leakage_gmin
     set vdd [dict get $corner vdd]
-    set lines [char::header "[dict get $model cell] leakage at [dict get $corner name]" $corner $netlist]
+    set lines [char::header "[dict get $model cell] leakage at [dict get $corner name]" $corner $netlist $models]
     lappend lines ".option gmin=$leakage_gmin"
     set prints {}
     set expected {}
@@ -586,8 +562,13 @@ proc char::characterise {arguments} {
     set ports [char::ports $netlist $cell]
     char::check_ports $model $ports $netlist
 
+    # the kit's models of this netlist's devices, for this process
+    set models [file join $out models.spice]
+    files::write $models [char::device_models [char::expand $char::models] \
+        [dict get $corner_info process] [char::netlist_devices $netlist]]
+
     if {$pin eq "leakage"} {
-        set deck [char::leakage_deck $model $corner_info $netlist $ports]
+        set deck [char::leakage_deck $model $corner_info $netlist $models $ports]
         set log [char::simulate $out [dict get $deck text]]
         set values [char::measures $log [dict get $deck expected] "the leakage run of $cell"]
         set result [char::leakage_result $model $corner_info $deck $values]
@@ -598,7 +579,7 @@ proc char::characterise {arguments} {
         set grid [char::grid]
         set thresholds [char::thresholds]
         set runs [char::runs_of $model $pin $grid $points]
-        set deck [char::timing_deck $model $corner_info $netlist $ports $pin $runs $thresholds $step]
+        set deck [char::timing_deck $model $corner_info $netlist $models $ports $pin $runs $thresholds $step]
         set log [char::simulate $out [dict get $deck text]]
         set values [char::measures $log [dict get $deck expected] "the run of $cell pin $pin"]
         set result [char::timing_result $model $corner_info $pin $runs $values $grid $split]
@@ -606,7 +587,7 @@ proc char::characterise {arguments} {
 
     char::write_result $result_path "char/characterise.tcl" $result
     if {!$keep} {
-        file delete [file join $out deck.sp] [file join $out deck.log] [file join $out .spiceinit]
+        file delete [file join $out deck.sp] [file join $out deck.log] [file join $out .spiceinit] $models
     }
 }
 

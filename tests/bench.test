@@ -49,7 +49,7 @@ check::case early_release_expectation_counts {
 
 check::case missing_netlist_fails {
     set saved $netlist
-    set netlist [file join $check::root build tests nokit.spice]
+    set netlist [file join $check::root build tests bench nokit.spice]
     set failed [catch {run_bench missing {}} message]
     set netlist $saved
     check::expect {$failed} "a missing netlist gave figures"

@@ -246,6 +246,40 @@ check::case liberty_garbled {
 }
 
 # ==============================================================================
+# the kit's device models
+# ==============================================================================
+set library [file join $cases models library.spice]
+
+check::case device_models_selection {
+    set text [char::device_models $library tt nokit_nfet]
+    set params [file join $cases models params_tt.spice]
+    check::expect {[string first ".include \"$params\"" $text] >= 0} "params_tt.spice is not included whole"
+    check::expect {[string first ".subckt nokit_nfet" $text] >= 0} "nokit_nfet is missing"
+    check::expect {[string first "nokit_pfet" $text] < 0} "nokit_pfet was kept"
+    check::expect {[string first ".model nokit_res" $text] < 0} "the model card nokit_res was kept"
+    check::expect {[string first ".param shared=1" $text] >= 0} "the parameter of devices.spice was dropped"
+    check::expect {[string first ".param corner_factor=1" $text] >= 0} "the section's parameter was dropped"
+    check::expect {[regexp {\.param wide=1\n} $text]} "the subcircuit lost its own parameter"
+}
+
+check::case device_models_refusals {
+    expect_error {char::device_models $library tt {nokit_nfet nokit_bjt}} {section tt defines no device nokit_bjt}
+    expect_error {char::device_models $library twice nokit_nfet} {defines nokit_nfet in .*again.spice and .*devices.spice}
+    expect_error {char::device_models $library ff nokit_nfet} {no whole section ff}
+    expect_error {char::device_models $library cut nokit_nfet} {no whole section cut}
+    expect_error {char::device_models $library garbled nokit_nfet} {garbled.spice:3: 'r1' is not a statement}
+    expect_error {char::device_models $library open nokit_nfet} {open.spice: the subcircuit nokit_nfet has no .ends}
+    expect_error {char::device_models [file join $cases models absent.spice] tt nokit_nfet} {absent.spice is missing}
+}
+
+check::case netlist_devices {
+    set devices [char::netlist_devices [file join $cases stuck_output.spice]]
+    check::expect {$devices eq {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}} "devices are $devices"
+    expect_error {char::netlist_devices [file join $cases no_device.spice]} {calls no device}
+    expect_error {char::netlist_devices [file join $cases absent.spice]} {absent.spice is missing}
+}
+
+# ==============================================================================
 # failure cases
 # ==============================================================================
 # Each bad run must stop the characteriser and then leave no Liberty, even
@@ -273,7 +307,11 @@ check::case missing_netlist {
 }
 
 check::case ngspice_error {
-    failed_run error [file join $cases bad_model.spice] {ngspice failed: .*unknown subckt}
+    failed_run error [file join $cases short_instance.spice] {ngspice failed: .*unknown subckt}
+}
+
+check::case missing_device {
+    failed_run device [file join $cases bad_model.spice] {section tt defines no device sky130_fd_pr__nfet_nokit}
 }
 
 check::case unparsed_measure {
@@ -318,6 +356,147 @@ check::case accuracy_1ps {
         }
     }
     check::expect {[lsort $edges] eq {fall rise}} "edges were $edges"
+}
+
+# ==============================================================================
+# the characteriser against the method it replaced
+# ==============================================================================
+# Until 1955af8 each run loaded the kit's whole model library, was padded to
+# the longest path of its deck and set its levels with alterparam and reset.
+# The deck below is of that kind and is written apart from the characteriser:
+# every case of fu_th23_1 pin A at grid point (2, 0) is an instance of its own,
+# padded to three vectors of the old slot, in one transient with a 1 ps step
+# and meas integ for the charges. Delay,
+# transition, energy and input capacitance of the built result must agree.
+check::case method_against_padded_reference {
+    set netlist [file join $check::root build extracted fu_th23_1.spice]
+    set built_result [file join $check::root build char fu_th23_1 tt_025C_1v80 A result]
+    need $netlist
+    need $built_result
+    set result [char::read_result $built_result]
+    set model [char::model_of $tables fu_th23_1]
+    set ports [char::ports $netlist fu_th23_1]
+    set grid [char::grid]
+    set load [expr {[lindex [dict get $grid loads] 0] * 1e-12}]
+    set ramp [expr {[lindex [dict get $grid slews] 2] * 1e-9 / 0.6}]
+    set vdd 1.8
+    set settle [char::settle_time $load]
+    set slot [expr {50e-12 + $settle}]
+    set cases [model::cases $model A]
+    set length [tcl::mathfunc::max {*}[lmap case $cases {llength [dict get $case path]}]]
+    set edge_at [expr {($length - 1) * $slot}]
+    set stop [expr {$edge_at + $ramp + $settle}]
+
+    set lines [list "* fu_th23_1 pin A at grid point (2, 0), padded reference" \
+        ".lib \"[char::expand $char::models]\" tt" ".include \"$netlist\"" ".temp 25"]
+    set controls {}
+    foreach case $cases k [lsearch -all $cases *] {
+        set path [dict get $case path]
+        while {[llength $path] < $length} {
+            set path [linsert $path 0 [lindex $path 0]]
+        }
+        set nodes {}
+        foreach port $ports {
+            set node [string tolower $port]$k
+            switch -- $port {
+                VGND - VNB { lappend nodes 0 }
+                VPWR - VPB {
+                    lappend nodes $node
+                    lappend lines "v$node $node 0 $vdd"
+                }
+                default { lappend nodes $node }
+            }
+        }
+        lappend lines "x$k [join $nodes] fu_th23_1" "c$k z$k 0 $load"
+        foreach input {A B C} at {0 1 2} {
+            set node [string tolower $input]$k
+            set points [list 0 [expr {[lindex $path 0 $at] * $vdd}]]
+            for {set e 1} {$e < $length} {incr e} {
+                set time [expr {$e * $slot}]
+                set rise [expr {$e == $length - 1 ? $ramp : 50e-12}]
+                lappend points $time [expr {[lindex $path $e-1 $at] * $vdd}] \
+                    [expr {$time + $rise}] [expr {[lindex $path $e $at] * $vdd}]
+            }
+            lappend lines "v$node $node 0 pwl([join $points])"
+        }
+        set window "from=$edge_at to=[expr {$stop - 1e-12}]"
+        lappend controls "meas tran qa$k integ i(va$k) $window" \
+            "meas tran qpwr$k integ i(vvpwr$k) $window" "meas tran qpb$k integ i(vvpb$k) $window"
+        if {[dict exists $case switched Z]} {
+            set edge [dict get $case switched Z]
+            lassign [expr {$edge eq "rise" ? {0.36 1.44} : {1.44 0.36}}] first second
+            lappend controls \
+                "meas tran delay$k trig v(a$k) val=0.9 td=$edge_at [dict get $case edge]=1 targ v(z$k) val=0.9 td=$edge_at $edge=1" \
+                "meas tran slew$k trig v(z$k) val=$first td=$edge_at $edge=1 targ v(z$k) val=$second td=$edge_at $edge=1"
+        }
+    }
+    lappend lines ".control" "tran 1p $stop 0 1p" {*}$controls "quit" ".endc" ".end"
+    set folder [check::scratch char_padded_reference]
+    files::write [file join $folder deck.sp] [join $lines \n]\n
+    char::spiceinit $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
+    lassign [check::run sh -c "cd $folder && ngspice -b deck.sp"] code output
+    check::expect {$code == 0} "the reference deck stopped: [string range $output 0 300]"
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value] && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+
+    # the reference's figures, reduced as the characteriser reduces them
+    set arcs [dict create]
+    set farads [dict create]
+    set quiet [dict create]
+    foreach case $cases k [lsearch -all $cases *] {
+        if {![dict exists $values qa$k]} {
+            check::fail "the reference gave no charge for case $k"
+        }
+        set energy [expr {-$vdd * ([dict get $values qpwr$k] + [dict get $values qpb$k])}]
+        dict lappend farads [dict get $case edge] [expr {abs([dict get $values qa$k]) / $vdd}]
+        if {[dict exists $case switched Z]} {
+            set edge [dict get $case switched Z]
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - $load * $vdd * $vdd}]
+            }
+            foreach kind {delay slew} {
+                if {![dict exists $values $kind$k]} {
+                    check::fail "the reference gave no $kind for case $k"
+                }
+            }
+            dict lappend arcs [list [dict get $case edge] $edge] \
+                [list [dict get $values delay$k] [dict get $values slew$k] $energy]
+        } else {
+            set when [model::condition [concat [dict get $case side] Z [lindex [dict get $case outputs] 0]]]
+            dict lappend quiet [list $when [dict get $case edge]] $energy
+        }
+    }
+
+    set compared 0
+    foreach arc [dict get $result arcs] {
+        set key [list [dict get $arc input_edge] [dict get $arc edge]]
+        check::expect {[dict exists $arcs $key]} "the reference has no arc $key"
+        foreach kind {delay slew energy} at {0 1 2} {
+            set want [char::greatest [lmap entry [dict get $arcs $key] {lindex $entry $at}]]
+            set got [lindex [dict get $arc $kind] 2 0]
+            set tolerance [expr {$kind eq "energy" ? max(0.02 * abs($want), 0.1e-15) : max(0.01 * $want, 1e-12)}]
+            check::near $got $want $tolerance "$kind of A $key"
+            incr compared
+        }
+    }
+    foreach edge {rise fall} {
+        set want [char::greatest [dict get $farads $edge]]
+        check::near [dict get $result capacitance $edge] $want [expr {0.02 * $want}] "$edge capacitance of A"
+        incr compared
+    }
+    dict for {key energies} $quiet {
+        lassign $key when edge
+        set want [char::mean $energies]
+        set got [lindex [dict get $result input_energy $when $edge] 2]
+        check::near $got $want [expr {max(0.02 * abs($want), 0.1e-15)}] "energy of A $edge when $when"
+        incr compared
+    }
+    check::expect {$compared == 16} "$compared figures compared, 16 expected"
 }
 
 # ==============================================================================

@@ -50,10 +50,11 @@ proc check::run {args} {
     return [list $code $output]
 }
 
-# A folder of the test's own under build/tests, emptied first.
+# A folder of the case's own under build/tests/FILE, where FILE names the
+# test file, so that files run side by side never share one. Emptied first.
 proc check::scratch {name} {
     variable root
-    set folder [file join $root build tests $name]
+    set folder [file join $root build tests [file rootname [file tail $::argv0]] $name]
     file delete -force $folder
     file mkdir $folder
     return $folder

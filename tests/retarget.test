@@ -7,7 +7,7 @@ source [file join $check::root retarget mag_read.tcl]
 
 set root    $check::root
 set cases   [file join $root tests cases retarget]
-set scratch [check::scratch retarget]
+set scratch [check::scratch cases]
 set layout  [files::read [file join $root cells source fu_inv_1.mag]]
 
 # Stretches fu_inv_1 from a copy of its layout (edited by the given map) with
