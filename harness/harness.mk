@@ -21,6 +21,16 @@ datasheet:
 	tclsh harness/datasheet.tcl doc/tables
 
 # ==============================================================================
+# budget tables, from the committed records of .ci/run in doc/runs
+# ==============================================================================
+.PHONY: budget
+
+BUDGET_RECORDS := $(sort $(wildcard doc/runs/*.txt))
+
+budget:
+	tclsh harness/budget.tcl -records "$(BUDGET_RECORDS)" -out doc/tables
+
+# ==============================================================================
 # report: default and full DRC counts, LVS class
 # ==============================================================================
 .PHONY: report

@@ -3,10 +3,12 @@
 # ==============================================================================
 # stage NAME COMMAND... runs the command and adds a line to stage_lines with
 # its wall time and the core time (user and system) of all the processes it
-# ran. A stage returns its command's status, so a failed build stops the run
-# and a failed sign-off is seen by its caller.
+# ran, and the same as {NAME} WALL CORE to stage_records, which
+# harness/run_record.tcl reads. A stage returns its command's status, so a
+# failed build stops the run and a failed sign-off is seen by its caller.
 
 stage_lines=()
+stage_records=()
 cpu_file=$(mktemp)
 
 # Core seconds of this shell's finished children, in $cpu. times must run in
@@ -33,6 +35,8 @@ stage() {
     echo "==== $name"
     "$@" || status=$?
     children_cpu
-    stage_lines+=("$(printf '%-28s %5d s %7d core-s' "$name" $(( $(date +%s) - begin )) $(( cpu - cpu_begin )))")
+    local wall=$(( $(date +%s) - begin )) core=$(( cpu - cpu_begin ))
+    stage_lines+=("$(printf '%-28s %5d s %7d core-s' "$name" $wall $core)")
+    stage_records+=("{$name} $wall $core")
     return $status
 }

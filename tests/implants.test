@@ -369,7 +369,8 @@ proc make_implants {build cells} {
 check::case make_target {
     write_case clean fu_inv_1 make/gds
     write_case tap_both fu_tap make/gds
-    lassign [make_implants build/tests/implants/make {fu_inv_1 fu_tap}] code output
+    set build [file join $scratch make]
+    lassign [make_implants [string range $build [string length $root/] end] {fu_inv_1 fu_tap}] code output
     expect_verdict $code $output FAIL
     expect_line $output {^fu_inv_1\s+clean$}
     expect_line $output {^fu_tap\s+FAIL\s+tap 65/44}

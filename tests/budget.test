@@ -1,0 +1,122 @@
+# ==============================================================================
+# budget.test : run records and the priced budget (harness/budget.tcl)
+# ==============================================================================
+# The made-up records of tests/cases/budget give the source decks 0.1 core-s
+# a transient at tt and 0.2 at ss, the target decks the same, and the kit
+# decks 0.05 and 0.1, so every priced figure below is worked by hand.
+
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $check::root harness budget.tcl]
+source [file join $check::root harness run_record.tcl]
+
+set cases [file join $check::root tests cases budget]
+
+proc expect_error {body pattern} {
+    if {![catch {uplevel 1 $body} message]} {
+        check::fail "no error, expected one matching '$pattern'"
+    }
+    if {![regexp -- $pattern $message]} {
+        check::fail "error '$message' does not match '$pattern'"
+    }
+}
+
+proc group {record name} {
+    foreach group [budget::groups $record] {
+        if {[dict get $group name] eq $name} {
+            return $group
+        }
+    }
+    check::fail "no group $name"
+}
+
+# ---- transients -------------------------------------------------------------
+# fu_th23_1: each of three pins has 3 edges that switch Z (49 grid points each)
+# and 8 that switch nothing (7 slews each): 3 * (3 * 49 + 8 * 7) = 609.
+check::case th23_transients_by_hand {
+    lassign [budget::transients [file join $check::root cells model] fu_th23_1] switching quiet
+    check::expect {$switching == 441 && $quiet == 168} "fu_th23_1 has $switching and $quiet"
+}
+
+# The plan's totals: 4613 a library and corner, 7756 a corner of kit twins.
+check::case complete_library_totals {
+    set cells 0
+    foreach cell $budget::cells {
+        incr cells [budget::count [budget::folder_of $cell] $cell]
+    }
+    set twins 0
+    foreach cell $budget::twins {
+        incr twins [budget::count [budget::folder_of $cell] $cell]
+    }
+    check::expect {$cells == 4613 && $twins == 7756} "totals are $cells and $twins"
+}
+
+# ---- rates and prices -------------------------------------------------------
+check::case rates_by_hand {
+    set record [budget::read_record [file join $cases even.txt]]
+    set tt [budget::rates $record source tt_025C_1v80]
+    check::near [dict get $tt mean] 0.1 1e-9 "source rate at tt"
+    check::near [dict get [budget::rates $record source ss_100C_1v60] mean] 0.2 1e-9 "source rate at ss"
+    check::near [dict get [budget::rates $record kit tt_025C_1v80] mean] 0.05 1e-9 "kit rate at tt"
+}
+
+# characterisation: 4613 * (0.1 + 0.2 + 0.1 for ff at the tt rate) = 1845.2
+# core-s priced over 105 measured, so the stage's 110 core-s grow to 1933.07.
+# hs twins: 7756 * 0.05 = 387.8 over the 14.7 core-s of the kit decks, so the
+# kit twins stage's 60 core-s grow to 1582.86 and its 30 s to 791.43.
+check::case prices_by_hand {
+    set record [budget::read_record [file join $cases even.txt]]
+    set source [group $record {characterisation, source}]
+    check::near [dict get $source priced_core] [expr {110 * 1845.2 / 105}] 0.01 "priced characterisation"
+    check::near [dict get $source priced_wall] [expr {60 * 1845.2 / 105}] 0.01 "priced characterisation wall"
+    set hs [group $record {kit twins, hs, tt}]
+    check::near [dict get $hs priced_core] [expr {60 * 387.8 / 14.7}] 0.01 "priced hs twins"
+    check::expect {[dict get $hs core] == 0 && [dict get $hs wall] == 0} "the hs twins have a time today"
+    set signoff [group $record {signoff, three configurations}]
+    check::near [dict get $signoff priced_core] [expr {3.0 * 340}] 1e-9 "priced signoff"
+}
+
+# Cell rates of 0.1 and 0.3 core-s a transient, in both orders.
+check::case greatest_rate_both_orders {
+    foreach name {inv_slower th22_slower} {
+        set record [budget::read_record [file join $cases $name.txt]]
+        check::near [dict get [budget::rates $record source tt_025C_1v80] greatest] 0.3 1e-9 "greatest rate of $name"
+    }
+}
+
+# ---- refusals ---------------------------------------------------------------
+check::case garbled_records_fail {
+    expect_error {budget::read_record [file join $cases garbled_deck.txt]} {garbled_deck.txt:\d+: .* is not deck}
+    expect_error {budget::read_record [file join $cases no_total.txt]} {states no total}
+    expect_error {budget::read_record [file join $cases unknown_line.txt]} {'speed' is not a record line}
+    expect_error {budget::read_record [file join $cases absent.txt]} {cannot read}
+    set record [budget::read_record [file join $cases no_tests_stage.txt]]
+    expect_error {budget::groups $record} {has no stage 'tests'}
+    expect_error {budget::rates $record source ff_n40C_1v95} {has no source deck at ff_n40C_1v95}
+}
+
+# ---- run records ------------------------------------------------------------
+check::case times_by_hand {
+    set folder [check::scratch times]
+    files::write [file join $folder cpu] "0m0.010s 0m0.020s\n0m12.340s 0m0.512s\n"
+    check::near [record::times_seconds [file join $folder cpu]] 12.852 1e-9 "core seconds"
+    files::write [file join $folder cpu] "0m0.010s 0m0.020s\n12.34 0.51\n"
+    expect_error {record::times_seconds [file join $folder cpu]} {'12.34' is not a time}
+    files::write [file join $folder cpu] "0m0.010s 0m0.020s\n"
+    expect_error {record::times_seconds [file join $folder cpu]} {1 lines, the two of times}
+}
+
+check::case result_without_cpu_fails {
+    expect_error {record::decks source [file join $cases results]} {fu_th22_1/tt_025C_1v80/A has a result and no cpu file}
+}
+
+check::case record_round_trip {
+    set folder [check::scratch record]
+    set copy [file join $folder results]
+    file copy [file join $cases results] $copy
+    file delete -force [file join $copy fu_th22_1]
+    record::main [list -stages [file join $cases stages.txt] -cores 8 -commit abc1234 \
+        -results [list source $copy] -out [file join $folder record.txt]]
+    set record [budget::read_record [file join $folder record.txt]]
+    check::expect {[dict get $record decks] eq {{source fu_inv_1 tt_025C_1v80 A 12.85}}} "decks are [dict get $record decks]"
+    check::expect {[budget::stage $record total] eq {429 1284}} "total is [budget::stage $record total]"
+}
