@@ -108,7 +108,8 @@ The energy and capacitance figures of the inverters, and their ratio, agree with
 5 Characterisation
 ==================
 
-The characteriser (char/characterise.tcl) simulates the netlist that `signoff extract` writes with the kit's combined models, one ngspice deck for each cell, corner and input pin, one thread per run.
+The characteriser (char/characterise.tcl) simulates the netlist that `signoff extract` writes with the kit's models, one ngspice deck for each cell, corner and input pin, one thread per run.
+A deck holds only the section of the kit's combined library for the corner's process, with the subcircuits of the devices that the netlist calls (section 7.1), and sets each transient's sources and load with alter.
 The corners are below.
 
 ==============  =======  =======  ================
@@ -129,7 +130,8 @@ Each arc of a threshold gate carries the side states in which its input edge swi
 A rising input of fu_th23_1 raises Z in two side states (the other two inputs unequal), and the table holds the slower of the two runs, as it does for the three side states in which A raises Z in fu_th33w2_1.
 Pin capacitance is the input charge over the swing, leakage is given for every input state and stored state, and internal energy is the supply charge times VDD, less the load's CV^2 on a rising output.
 
-Every slot of a deck lasts 2 ns plus six time constants of the load through 25 kohm, so that the slowest output seen at ss_100C_1v60 settles within 1% of its rail before the next edge.
+Each run walks its own path of input vectors from one that fixes the stored state, one slot a vector, and the measured edge falls in its last slot.
+Every slot lasts 2 ns plus six time constants of the load through 25 kohm, so that the slowest output seen at ss_100C_1v60 settles within 1% of its rail before the next edge.
 That output is sky130_fd_sc_hd__or3_1, which falls 0.664 ns after the fastest input edge at the lightest load, against 0.590 ns for sky130_fd_sc_hd__maj3_1.
 
 The kit twins sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1 are characterised with the same decks at both corners, from state tables of their own in cells/twins, into build/lib/kit/, which is not committed.
@@ -210,53 +212,72 @@ fu_fill       75
 7 Budgets
 =========
 
-CI must finish within 60 minutes on a build machine of eight cores or of two, so the budget is kept in core time, and .ci/run prints the wall time of each stage and the size of build/.
-The stage times below were measured by .ci/run on clean clones of commit 2007d96, once on all eight cores of the build machine and once on two (taskset -c 0,1), with nothing else running on the machine during either run.
-In both runs the source and target configurations ended in SIGNOFF PASS and the kit configuration in SIGNOFF OPEN on its one pending row (section 5), and build/ held 78 MB at the end.
+CI must finish within 60 minutes on a build machine of eight cores or of two, and the plan holds the complete library to 50 minutes on two (design review R23).
+.ci/run prints the wall time and the core time (user and system time of every process) of each stage, and writes a run record (harness/run_record.tcl) with those figures and the core time of every ngspice run of the characteriser, which char.mk takes from the shell's times beside each result.
+`make budget` (harness/budget.tcl) writes the tables of sections 7.2 to 7.4 from the records committed in doc/runs/ and from the state tables in cells/model and cells/twins.
 
-==================  =================  =================
-Stage of .ci/run    8 cores (s)        2 cores (s)
-==================  =================  =================
-views               1                  2
-implant check       1                  1
-extraction          4                  13
-characterisation    67                 269
-kit twins           81                 320
-routed block        49                 54
-build (rest)        0                  0
-target block        49                 48
-target library      88                 268
-target implants     0                  0
-tests               243                268
-report              6                  11
-signoff             56                 113
-signoff, kit twins  7                  15
-signoff, target     37                 66
-total               689                1448
-==================  =================  =================
+7.1 Characterisation before and after the cut
+----------------------------------------------
 
-The plan prices the finished libraries (twelve cells in each, three corners, hd twins at tt and ss and hs twins at tt) from an earlier measured run, once at the cost of a transient today and once after the characteriser's core time has been cut by a third.
-The table below sets the 2-core run of 2007d96 beside those planned figures, with the stages of .ci/run grouped as the plan groups them.
+The table below gives the core time of the characterisation and kit-twin stages on the same six cells and five kit twins at two corners, before and after the cut.
+The figures of 1955af8 were measured with the shell's time around `make -j8 char` and `make -j8 twins` in a work tree of that commit on the build machine on 2026-12-20, as user plus system time; those of 93f29d0 are the stage core times of its 8-core run record.
 
-=============================  ===============================================  ===========  ================  =====================
-Budget group                   Stages of .ci/run                                2 cores (s)  Planned, today's  Planned, after the
-                                                                                             speed (s)         one-third cut (s)
-=============================  ===============================================  ===========  ================  =====================
-characterisation, source       characterisation                                 269          1060              710
-target library                 target library, target implants                  268          1180              790
-kit twins, hd, tt and ss       kit twins                                        320          800               540
-kit twins, hs, tt              none yet                                                      400               270
-two routed blocks              routed block, target block                       102          150               150
-tests and report               tests, report                                    279          300               200
-signoff, three configurations  signoff, signoff kit twins, signoff target       194          340               340
-views, extraction, implants    views, implant check, extraction, build (rest)   16           30                30
-total                                                                           1448         4260              3030
-=============================  ===============================================  ===========  ================  =====================
+================  ================  ================  =====
+Stage             1955af8 (core-s)  93f29d0 (core-s)  Cut
+================  ================  ================  =====
+characterisation  489               207               58%
+kit twins         503               177               65%
+together          992               384               61%
+================  ================  ================  =====
 
-Today's run of six cells at two corners takes 24 minutes on two cores and 11.5 minutes on eight.
-At today's speed the finished libraries would take about 71 minutes on two cores, over the 60 allowed, and the three characterisation groups (source, target and twins) account for 3440 s of the 4260.
-That is why the characteriser's core time is to be cut by a third before the cell list doubles, which brings the planned total to about 51 minutes, and the cut stands open in signoff/pending as furow:budget:characterisation.
-The tests are dominated by the 1 ps accuracy run, the block flow tests, the fault copies of tests/faults.test, which run two at a time, and the second simulations of tests/ratios.test, tests/datasheet.test and tests/kit_ss.test.
+One deck, fu_th23_1 pin A at tt with its 203 transients, was timed alone with the shell's time on an idle machine to find where the time went.
+At 1955af8 it took 30.6 s of core time: loading the kit's whole model library took 6.3 s of it, and the reset that alterparam needs before each transient 44 ms a transient, 9.0 s in all.
+Three changes make the cut, at the same grid, the same measures and the same step control:
+
+1. A deck includes only the kit's models of the devices its netlist calls (char/device_models.tcl): the section's parameters and options, and the subcircuits of nfet_01v8 and pfet_01v8_hvt, read from the kit's files at run time and written into the run folder. Parsing falls to 0.2 s, and each transient no longer sets up the models of every device of the process. A device that the section lacks, or defines twice, stops the run.
+2. Each transient sets its sources' levels and its load with alter, which needs no reset.
+3. Each run is padded only to its own path, not to the longest path of its deck.
+
+The same deck then took 16.7 s.
+Test method_against_padded_reference (tests/char.test) sets the built result of fu_th23_1 pin A beside a deck of the 1955af8 kind, written apart from the characteriser: the kit's whole library, every case padded to the deck's longest path in slots of the old length, one transient with a 1 ps step and meas integ for the charges.
+At grid point (2, 0) it compares 16 figures: delay, transition and energy of both arcs, both input capacitances, and the energy of the eight states whose A edge switches nothing; in a run on 2026-12-20 the largest difference was a tenth of its tolerance (1% or 1 ps for times, 2% or 0.1 fJ for energy, 2% for capacitance).
+Test accuracy_1ps still holds the adaptive step within a fifth of the arcs allowance of a 1 ps run, and signoff's arcs check passed on every cell at both corners in both runs of 93f29d0.
+Against the source Liberty files committed at 5ec73e6, which the old method wrote, no number of the files rebuilt with the characteriser of 93f29d0 moved by more than 0.12%.
+
+Walking runs, one transient for each pin and slew that visits every edge that switches nothing, were tried on the characteriser of 93f29d0 and not kept, because they change the measurement.
+For fu_th23_1 pin A at tt, A falling with B low, C high and Z high took 3.20 fJ in a walk against 8.25 fJ in a run of its own, and B, C and Z high 3.24 fJ against 7.08 fJ: a node inside an off stack keeps the charge that the walk's route left on it, where a run of its own starts it from its DC level.
+
+7.2 Stage times
+---------------
+
+The table below gives the stage times of .ci/run on clean clones of 93f29d0, once on all eight cores of the build machine and once on two (taskset -c 0,1, while only light editing ran on the other six).
+In both runs the source and target configurations ended in SIGNOFF PASS with every fault caught and the kit configuration in SIGNOFF OPEN on its one pending row (section 5), the tests gave 368 passed, 0 failed and 1 listed miss, and build/ held 81 MB.
+The tests stage runs its files side by side, as many as there are cores, each writing below build/tests/ in a folder named after the file.
+The 2-core run took 647 s against 1448 s for 2007d96 on the same cells.
+
+.. include:: tables/budget_runs.rst
+
+7.3 Transients
+--------------
+
+Each library and corner is characterised by the characteriser's own rule: every input edge that switches an output runs at the 49 points of the grid, and every edge that switches nothing at the seven slews of the lightest load.
+The table below counts the transients of every cell of the complete library and of every kit twin the cell issues name, from the state tables, those of the cells still to be drawn included; slots count the vector steps of all the runs of a corner.
+A library grows from 1547 transients a corner today to 4613, and the kit twins from 2366 to 7756.
+
+.. include:: tables/transients.rst
+
+7.4 Priced budget of the complete library
+-----------------------------------------
+
+The table below prices the complete library (twelve cells in each of the two libraries at three corners, the hd twins at tt and ss and the hs twins at tt) from each run record, in wall minutes on the record's cores and in core minutes.
+A characterisation group is priced by its transients at the mean core time a transient of the record's decks of that library and corner; the ff corner is priced at the tt rate, the hs twins at the hd twins' tt rate, and the last column prices every cell at the greatest rate of any one cell today.
+The other groups grow by a factor of their core time today: the routed blocks by 2 (the adder joins the every-cell block), the tests and report by 1.5, signoff by 3 (twice the cells at one and a half times the corners), and views, extraction and implants by 2.
+A group's wall time grows with its core time.
+
+.. include:: tables/budget.rst
+
+The characterisation groups (source, target, hd and hs twins) come to 17.9 of the 32.7 minutes priced on two cores, and signoff to 7.4.
+The cut closes the open budget row, and the plan's priced figures of 71 minutes at 1955af8's speed and 51 after a one-third cut give way to these.
 
 8 Target library
 ================

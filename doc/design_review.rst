@@ -180,8 +180,8 @@ It showed the two findings below.
    * - R23
      - The budget priced two corners and no kit twins. Counted by the characteriser's own rule, the finished libraries at three corners with hd and hs twins take about 72 minutes on two cores, against the 60 that CI allows.
      - high
-     - The budget is priced again from the measured run, the characteriser's core time is cut by at least a third before the library doubles, and the kit twins run at tt and ss only.
-     - Not built yet: furow:budget:characterisation in signoff/pending; the stage times of .ci/run in datasheet section 7.
+     - The budget is priced again from the measured run, the characteriser's core time is cut by at least a third before the library doubles, and the kit twins run at tt and ss only. Each deck now loads only the kit's models of its devices and sets each transient with alter instead of alterparam and reset, and each run is padded to its own path; the characterisation and kit-twin stages take 61% less core time than at 1955af8.
+     - .ci/run's run record and harness/budget.tcl, which price the complete library from it by the characteriser's own transient count (tests/budget.test works the prices by hand); tests/char.test method_against_padded_reference; datasheet section 7.
    * - R24
      - The adder's only spare input is fu_th22_2's second input. Tied high, Z sets in the first NULL and never resets, and tied low, Z never sets, while a bench that checks only completion passes.
      - medium

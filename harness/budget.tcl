@@ -319,7 +319,9 @@ proc budget::budget_table {records} {
         set cores [dict get $record cores]
         lappend header "$cores cores today (min)" "$cores cores priced (min)"
     }
-    lappend header {Core today (min)} {Growth} {Core priced (min)} {Core priced, greatest rate (min)}
+    set first [dict get [lindex $records 0] cores]
+    lappend header "Core today, $first cores (min)" {Growth} "Core priced, $first cores (min)" \
+        "Core priced at the greatest rate, $first cores (min)"
     set rows {}
     set totals [dict create]
     foreach group [budget::groups [lindex $records 0]] {
@@ -338,13 +340,17 @@ proc budget::budget_table {records} {
         lappend row [budget::minutes [dict get $group core]] [format %.2f [dict get $group growth]] \
             [budget::minutes [dict get $group priced_core]] [budget::minutes [dict get $group upper_core]]
         lappend rows $row
+        foreach key {core priced_core upper_core} {
+            dict set totals core $key [expr {([dict exists $totals core $key] ? [dict get $totals core $key] : 0) + [dict get $group $key]}]
+        }
     }
     set row [list "sum of the groups"]
     foreach record $records {
         set cores [dict get $record cores]
         lappend row [budget::minutes [dict get $totals $cores wall]] [budget::minutes [dict get $totals $cores priced]]
     }
-    lappend rows [concat $row {"" "" "" ""}]
+    lappend rows [concat $row [list [budget::minutes [dict get $totals core core]] "" \
+        [budget::minutes [dict get $totals core priced_core]] [budget::minutes [dict get $totals core upper_core]]]]
     set lines [list [budget::generated $records][budget::table $header $rows]]
     foreach record $records {
         set cores [dict get $record cores]

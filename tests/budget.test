@@ -120,3 +120,17 @@ check::case record_round_trip {
     check::expect {[dict get $record decks] eq {{source fu_inv_1 tt_025C_1v80 A 12.85}}} "decks are [dict get $record decks]"
     check::expect {[budget::stage $record total] eq {429 1284}} "total is [budget::stage $record total]"
 }
+
+# ---- committed tables ---------------------------------------------------------
+check::case committed_budget_is_current {
+    set records [lsort [glob -nocomplain -directory [file join $check::root doc runs] *.txt]]
+    check::expect {[llength $records] > 0} "doc/runs holds no run record"
+    set folder [check::scratch budget_tables]
+    budget::main [list -records $records -out $folder]
+    foreach name {budget_runs.rst transients.rst budget.rst} {
+        set committed [file join $check::root doc tables $name]
+        check::expect {[file exists $committed]} "doc/tables/$name is missing; run make budget"
+        check::expect {[files::read [file join $folder $name]] eq [files::read $committed]} \
+            "doc/tables/$name differs from a fresh run; run make budget"
+    }
+}

@@ -199,6 +199,14 @@ check::case failed_measure_lines {
     check::expect {$names eq {m3_z_delay m3_z_slew}} "names are $names"
 }
 
+# alter names a source or load that the deck lacks: ngspice goes on, so the
+# error line alone must stop the run.
+check::case alter_error_lines {
+    set text "Error: no such device or model name vq\nm0_z_start = 1.8\n"
+    set found [char::spice_errors $text]
+    check::expect {[llength $found] == 1} "error lines found: $found"
+}
+
 check::case corner_names {
     set corner [char::corner ff_n40C_1v95]
     check::expect {[dict get $corner temperature] == -40 && [dict get $corner vdd] == 1.95} "corner is $corner"

@@ -31,12 +31,13 @@ and the tests are run with
 
     make test
 
-which ends with a line "N passed, N failed".
+which runs the test files side by side, as many at a time as there are cores, and ends with a line "N passed, N failed".
 `make report` prints each cell's DRC error count under Magic's default style and under its full rules, grouped by rule, and its LVS result, with an LVS failure classed as an open, a short or a device mismatch.
 `make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
 `make datasheet` writes the datasheet's tables in doc/tables/ from the committed views, the kit twins and the kit's files.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
 `make LIBRARY=target` stretches every cell by its rule table in cells/rules into build/target/mag/, builds the target library's views below build/target/ and places and routes the same block in target rows, and `make LIBRARY=target update` copies the views to lib/target/.
+`make budget` writes the budget tables of datasheet section 7 in doc/tables/ from the run records in doc/runs/, which .ci/run writes to build/run_record.txt, and the state tables in cells/model and cells/twins, those of the cells still to be drawn included.
 `make retarget-report` writes doc/retarget.rst, which sets each source cell beside its target twin, from the committed views of both libraries.
 Everything built lies below build/.
 
@@ -47,7 +48,7 @@ The project needs the command `signoff`, installed on the build machine, as its 
 Only a last line of SIGNOFF PASS is signed off.
 Items that are not met yet, and the cells, faults and steps not built yet, are listed in signoff/pending with their reasons.
 `.ci/run` installs what it needs, builds, runs the tests and the report, and runs the three configurations whole, the source and target ones with their planted faults, on a clean clone.
-It fails when any of them fails.
+It fails when any of them fails, and before the three verdicts it prints the wall and core time of each stage and writes its run record.
 
 ## 4 Tools
 
