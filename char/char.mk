@@ -19,7 +19,9 @@ CHAR_COMMON   := char/common.tcl char/model.tcl char/device_models.tcl
 # sides of every comparison come from one characteriser.
 TWIN_CELLS    := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__maj3_1 \
                  sky130_fd_sc_hd__or3_1 sky130_fd_sc_hd__a21o_1 \
-                 sky130_fd_sc_hd__o21a_1
+                 sky130_fd_sc_hd__o21a_1 sky130_fd_sc_hd__or2_1 \
+                 sky130_fd_sc_hd__o31a_1 sky130_fd_sc_hd__and3_1 \
+                 sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__a211o_1
 TWIN_TABLES   := cells/twins
 TWIN_LAYOUTS  := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/mag
 TWIN_CONFIG   := signoff/kit.toml

@@ -20,10 +20,12 @@ namespace eval datasheet {
     # Each cell with its arc (input, output) and its kit twin. A twin is one
     # or more kit cells: drives gives the pins that the cell's input drives,
     # loads the pin that each inner output drives, feedback the pin that the
-    # output feeds back to, and rise and fall the stages, as cell and input
-    # pin, along which the output rises and falls.
+    # output feeds back to, others the cells off the input's paths, and rise
+    # and fall the stages, as cell and input pin, along which the output
+    # rises and falls.
     variable rows {
         fu_inv_1    {A Y} {drives {inv_1 A}  rise {inv_1 A}  fall {inv_1 A}}
+        fu_th12_1   {A Z} {drives {or2_1 A}  rise {or2_1 A}  fall {or2_1 A}}
         fu_th22_1   {A Z} {
             drives   {maj3_1 A}
             feedback {maj3_1 C}
@@ -176,12 +178,15 @@ proc datasheet::point {path cell arc} {
 # Kit cells of a twin, in the order that they are first named.
 proc datasheet::twin_cells {twin} {
     set cells {}
-    foreach key {drives feedback rise fall} {
-        if {[dict exists $twin $key]} {
-            foreach {cell pin} [dict get $twin $key] {
-                if {$cell ni $cells} {
-                    lappend cells $cell
-                }
+    foreach key {drives others feedback rise fall} {
+        if {![dict exists $twin $key]} continue
+        set names [dict get $twin $key]
+        if {$key ne "others"} {
+            set names [dict keys $names]
+        }
+        foreach cell $names {
+            if {$cell ni $cells} {
+                lappend cells $cell
             }
         }
     }

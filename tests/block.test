@@ -71,8 +71,8 @@ check::case early_acknowledge_fails {
 
 check::case one_rail_detection_fails {
     set netlist [patched block/source/every.v every.v \
-        {.B(ci_held_t), .C(ci_held_f)} \
-        {.B(ci_held_t), .C(ci_held_t)} \
+        {.A(ci_held_t), .B(ci_held_f)} \
+        {.A(ci_held_t), .B(ci_held_t)} \
         "the carry-in detection sees only its true rail"]
     lassign [simulate BLOCK_NETLIST=$netlist] code output
     check::expect {$code != 0} "the bench passed"

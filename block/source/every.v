@@ -5,16 +5,16 @@
 // Two bits of a ripple-carry chain between two NCL register stages. The
 // operands a and b and the carry-in ci are dual-rail (_t high for 1, _f high
 // for 0, both low for NULL), and the chain returns both carries c1 and c2.
-// Each carry rail is a TH23 of the three rails of the same sense. Each register
-// rail is a TH22 gated by the acknowledge of the stage after it, so ki and ko
-// are high to request DATA and low to request NULL.
+// Each carry rail is a TH23 of the three rails of the same sense. Each
+// register rail is a TH22 gated by the acknowledge of the stage after it, so
+// ki and ko are high to request DATA and low to request NULL.
 //
-// A dual-rail pair is complete when either rail is high, which needs an OR.
-// With no TH12 drawn yet, each pair is detected by a TH33W2 whose weighted
-// input is the request that gates the register: that request rises before
-// either rail can and falls before both rails return, so the gate follows
-// exactly the completion of the pair. The detections are joined by TH22 trees
-// and inverted by fu_inv_1 into the acknowledges.
+// Each operand pair is detected by a TH12 of its two rails.
+// Each carry pair is detected by a TH33W2 whose weighted input is the request
+// that gates its register: that request rises before either rail can and
+// falls before both rails return, so the gate follows exactly the completion
+// of the pair. The detections are joined by TH22 trees and inverted by
+// fu_inv_1 into the acknowledges.
 //
 // A carry can settle before its third operand arrives, so the carries alone
 // are not input-complete. The acknowledge to the input register therefore
@@ -56,11 +56,11 @@ module every (
     fu_th22_1 hold_ci_f (.A(ci_f), .B(second_ko), .Z(ci_held_f));
 
     // ---- input completion --------------------------------------------------
-    fu_th33w2_1 detect_a0 (.A(second_ko), .B(a0_held_t), .C(a0_held_f), .Z(a0_done));
-    fu_th33w2_1 detect_b0 (.A(second_ko), .B(b0_held_t), .C(b0_held_f), .Z(b0_done));
-    fu_th33w2_1 detect_a1 (.A(second_ko), .B(a1_held_t), .C(a1_held_f), .Z(a1_done));
-    fu_th33w2_1 detect_b1 (.A(second_ko), .B(b1_held_t), .C(b1_held_f), .Z(b1_done));
-    fu_th33w2_1 detect_ci (.A(second_ko), .B(ci_held_t), .C(ci_held_f), .Z(ci_done));
+    fu_th12_1 detect_a0 (.A(a0_held_t), .B(a0_held_f), .Z(a0_done));
+    fu_th12_1 detect_b0 (.A(b0_held_t), .B(b0_held_f), .Z(b0_done));
+    fu_th12_1 detect_a1 (.A(a1_held_t), .B(a1_held_f), .Z(a1_done));
+    fu_th12_1 detect_b1 (.A(b1_held_t), .B(b1_held_f), .Z(b1_done));
+    fu_th12_1 detect_ci (.A(ci_held_t), .B(ci_held_f), .Z(ci_done));
 
     fu_th22_1 join_bit0     (.A(a0_done),   .B(b0_done),   .Z(bit0_done));
     fu_th22_1 join_bit1     (.A(a1_done),   .B(b1_done),   .Z(bit1_done));

@@ -236,5 +236,45 @@ module fu_th33w2_1 (
 endmodule
 `endcelldefine
 
+primitive fu_th12_1_udp (Z, A, B);
+    output Z;
+    input  A, B;
+    table
+    //  A  B  :  Z
+        0  0  :  0 ;
+        0  1  :  1 ;
+        1  0  :  1 ;
+        1  1  :  1 ;
+        1  x  :  1 ;
+        x  1  :  1 ;
+    endtable
+endprimitive
+
+`celldefine
+module fu_th12_1 (
+    Z, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  B;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    fu_th12_1_udp state (Z, A, B);
+
+    specify
+        (A => Z) = (0.114, 0.161);
+        (B => Z) = (0.106, 0.145);
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif

@@ -10,7 +10,7 @@ A small NCL block is placed and routed with OpenROAD-flow-scripts to prove that 
 
 ## 1 Cells
 
-The first release holds the cells below. The datasheet (doc/datasheet.rst) gives their sizes, devices and timing.
+The library holds the cells below. fu_th34w2_1, fu_th22_2, fu_th44_1, fu_buf_2 and fu_tiehilo are still to be drawn and stand in signoff/pending. The datasheet (doc/datasheet.rst) gives their sizes, devices and timing.
 
 | Cell | Function | Transistors |
 |---|---|---|
@@ -18,6 +18,7 @@ The first release holds the cells below. The datasheet (doc/datasheet.rst) gives
 | fu_th22_1 | Z set when A and B are high, reset when both are low, held otherwise | 12 |
 | fu_th23_1 | Z set when any two of A, B and C are high, reset when all three are low, held otherwise | 18 |
 | fu_th33w2_1 | Z set when A and either B or C are high, reset when all three are low, held otherwise | 14 |
+| fu_th12_1 | Z high when A or B is high, low when both are low | 6 |
 | fu_tap | ties nwell to VPWR and substrate to VGND | 0 |
 | fu_fill | filler | 0 |
 
@@ -33,7 +34,7 @@ and the tests are run with
 
 which runs the test files side by side, as many at a time as there are cores, and ends with a line "N passed, N failed".
 `make report` prints each cell's DRC error count under Magic's default style and under its full rules, grouped by rule, and its LVS result, with an LVS failure classed as an open, a short or a device mismatch.
-`make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1 and o21a_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
+`make twins` extracts the kit cells that the datasheet compares with (sky130_fd_sc_hd__inv_1, maj3_1, or3_1, a21o_1, o21a_1, or2_1, o31a_1, and3_1, or4_1 and a211o_1) from the kit's own layout and characterises them with the same decks into build/lib/kit/, which is not committed.
 `make datasheet` writes the datasheet's tables in doc/tables/ from the committed views, the kit twins and the kit's files.
 `make update` copies the rebuilt LEF, Liberty and Verilog from build/lib/source/ over the committed files in lib/source/.
 `make LIBRARY=target` stretches every cell by its rule table in cells/rules into build/target/mag/, builds the target library's views below build/target/ and places and routes the same block in target rows, and `make LIBRARY=target update` copies the views to lib/target/.
