@@ -186,17 +186,18 @@ Icarus Verilog runs it on the cells' Verilog models in every run of the tests (t
 OpenROAD-flow-scripts places and routes the block on a platform that `make` writes from sky130hd under build/platform/source, with fu_tap as the tap cell, fu_fill as the filler, OR_SEED 7 and a core utilisation of 50%.
 Synthesis only copies the structural netlist, and the repair steps that would need a buffer cell are switched off, because the library has no buffer yet.
 The flow's tapcell command placed no tap on rows as short as these, so the platform's tap script places fu_tap at both ends of each row and at most 15 um apart.
-The instance counts of the routed block are below, from build/block/source/cells.txt of a build of commit 5ec73e6.
+The instance counts of the routed block are below, from build/block/source/cells.txt of a build of commit 4770be5.
 
 ============  =========
 Cell          Instances
 ============  =========
 fu_th22_1     20
 fu_th23_1     4
-fu_th33w2_1   7
+fu_th33w2_1   2
+fu_th12_1     5
 fu_inv_1      2
-fu_tap        30
-fu_fill       249
+fu_tap        27
+fu_fill       203
 ============  =========
 
 The same netlist is placed and routed in target rows on a platform that `make LIBRARY=target` writes under build/target/platform/target.
@@ -204,20 +205,22 @@ It takes the technology LEF of the flow's sky130hs platform with the site fu_uni
 The core's corner snaps to the row grid, so its margin is one row (3.33 um).
 The same tap script places fu_tap at both ends of each row and at most 15 um apart, and each row segment between two taps must hold its cells whole.
 A square core gives rows of 53 sites and segments of 25, where a fu_th23_1 (17 sites) leaves 8 that no other logic cell fills, and detailed placement failed on three fu_th22_1.
-An aspect ratio of 0.8 gives 7 rows of 61 sites and segments of 29, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites, and the logic cells then fill 77.5% of the core (the floorplan report of the build of 0ce65bb), 82.4% with the taps.
+An aspect ratio of 0.8 gave 7 rows of 61 sites and segments of 29 when the operand pairs were detected by fu_th33w2_1, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites.
+With fu_th12_1 (5 sites) in their place the build of 4770be5 has 6 rows of 58 sites, and the logic cells fill 86% of the core (its floorplan log), 92% with the taps.
 The sky130hs platform's KLayout technology maps no routing layer to the kit's GDS layers (met1 lands on 5/0), so the GDS merge of the target block uses the sky130hd one, whose map is the same.
 The testbench runs on the same netlist with the target library's Verilog models in every run of the tests.
-The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit 0ce65bb.
+The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit 4770be5.
 
 ============  =========
 Cell          Instances
 ============  =========
 fu_th22_1     20
 fu_th23_1     4
-fu_th33w2_1   7
+fu_th33w2_1   2
+fu_th12_1     5
 fu_inv_1      2
-fu_tap        21
-fu_fill       75
+fu_tap        18
+fu_fill       29
 ============  =========
 
 7 Budgets
