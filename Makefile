@@ -15,7 +15,7 @@ CORNERS   := tt_025C_1v80 ss_100C_1v60
 # ---- libraries --------------------------------------------------------------
 # The target library is built with LIBRARY=target, below build/target, from
 # the rule tables in cells/rules, one for every source cell.
-SOURCE_CELLS := fu_inv_1 fu_tap fu_fill fu_th22_1 fu_th23_1 fu_th33w2_1 fu_th12_1
+SOURCE_CELLS := fu_inv_1 fu_tap fu_fill fu_th22_1 fu_th23_1 fu_th33w2_1 fu_th12_1 fu_th34w2_1
 TARGET_CELLS := $(SOURCE_CELLS)
 
 ifeq ($(LIBRARY),target)

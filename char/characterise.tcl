@@ -19,6 +19,29 @@ proc char::ports {netlist cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
+# Nets of the cell's subcircuit, in lower case.
+proc char::nets {netlist cell} {
+    set text [regsub -all {\n\+} [files::read $netlist] " "]
+    set inside 0
+    set nets {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
+            set inside 1
+            lappend nets {*}[lrange $words 2 end]
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            return [lsort -unique $nets]
+        } elseif {$inside && [string index [lindex $words 0] 0] eq "x"} {
+            foreach word [lrange $words 1 end-1] {
+                if {[string first = $word] < 0} {
+                    lappend nets $word
+                }
+            }
+        }
+    }
+    error "netlist $netlist holds no whole .subckt $cell"
+}
+
 proc char::check_ports {model ports netlist} {
     set wanted [lsort [concat [dict get $model supplies] [dict get $model inputs] [dict get $model outputs]]]
     if {[lsort $ports] ne $wanted} {
@@ -227,6 +250,8 @@ proc char::timing_deck {model corner netlist models ports pin runs thresholds st
 # are preset to their stored levels, since a holding gate has two solutions.
 proc char::leakage_deck {model corner netlist models ports} {
     variable leakage_gmin
+    variable inverse_node
+    set inverse [expr {[llength [dict get $model nodes]] && $inverse_node in [char::nets $netlist [dict get $model cell]]}]
     set vdd [dict get $corner vdd]
     set lines [char::header "[dict get $model cell] leakage at [dict get $corner name]" $corner $netlist $models]
     lappend lines ".option gmin=$leakage_gmin"
@@ -244,6 +269,9 @@ proc char::leakage_deck {model corner netlist models ports} {
         dict for {output value} [dict get $state outputs] {
             set node [char::node $output]$suffix
             lappend lines ".nodeset v($node)=[expr {$value * $vdd}]"
+            if {$inverse} {
+                lappend lines ".nodeset v(x$k.$inverse_node)=[expr {(1 - $value) * $vdd}]"
+            }
             lappend prints "let m${k}_[char::node $output]_level = v($node)"
             lappend expected m${k}_[char::node $output]_level
         }

@@ -46,6 +46,13 @@ namespace eval char {
     variable level_tolerance    0.01
     variable capacitance_point  {2 0}
     variable leakage_gmin       1e-15
+
+    # The inner node that holds the inverse of a stored cell's state, as the
+    # project's CDL and layouts name it. The leakage op presets it as well as
+    # the output where the netlist has it, because fu_th34w2_1 with A alone
+    # and Z low fell into its other stable state at ss_100C_1v60 with the
+    # output preset alone.
+    variable inverse_node       zn
 }
 
 # ---- errors -----------------------------------------------------------------

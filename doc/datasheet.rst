@@ -27,6 +27,13 @@ The PMOS network is the series pair A-Z beside the series pair B-C in series wit
 fu_th12_1 sets Z when A or B is high and clears it when both are low.
 A threshold of one leaves no input state to hold, so the gate is a NOR of two parallel NMOS and two series PMOS driving the output inverter, 6 devices in all.
 
+fu_th34w2_1 counts A twice and sets Z when A and any of B, C and D are high, or when B, C and D are all high, and resets it when all four are low.
+With Z folded in at a weight of two, ZN is pulled low when the weights of the high inputs among A (2), B, C, D (1 each) and Z (2) reach three, which is AZ + (A + Z)(B + C + D) + BCD.
+The NMOS network is A and Z in parallel, in series with B, C and D in parallel, beside the series pair A-Z and the series stack D-C-B.
+The PMOS network is its dual: B, C and D in parallel from the supply, then the pair Z-A beside the stack B-C-D, then A and Z in parallel to ZN.
+Here too the hold networks share the set and reset devices, so the gate needs 20 network devices and 22 with the inverter, the published count.
+While Z is still high, the reset path runs through one of B, C and D, the stack B-C-D and A, so ZN rises through five PMOS in series.
+
 2 Row template
 ==============
 
@@ -46,6 +53,8 @@ fu_th22_1 is compared with sky130_fd_sc_hd__maj3_1, which is a C-element when it
 The kit has no threshold gate of three inputs, so fu_th23_1 is compared with the circuit Z = maj3(A, B, C) | Z & or3(A, B, C), which is sky130_fd_sc_hd__maj3_1 and or3_1 feeding a21o_1 (A1 = Z, A2 from or3_1, B1 from maj3_1).
 fu_th33w2_1 is compared with the same circuit with sky130_fd_sc_hd__o21a_1 in place of maj3_1, because o21a_1 (X = (A1 | A2) & B1, with B1 = A) is the kit's single cell for the set function A(B + C), so the two twins differ only in their set cell, as the two furow cells differ only in their set network.
 fu_th12_1 holds nothing and is compared with sky130_fd_sc_hd__or2_1.
+fu_th34w2_1 is compared with Z = o31a(B, C, D; A) | and3(B, C, D) | Z & or4(A, B, C, D), which is sky130_fd_sc_hd__o31a_1 (X = (A1 | A2 | A3) & B1, with B1 = A) and and3_1 for the set, or4_1 for the hold, and a211o_1 (X = A1 & A2 | B1 | C1, with A1 = Z) joining them.
+a211o_1 is the kit's one cell that joins the held term and two set terms.
 The rows of these twins sum the sizes and devices of their cells.
 Sizes come from lib/source/furow_source.lef and the kit's LEF, and devices from the hand-written CDL and the kit's CDL.
 
@@ -60,6 +69,11 @@ Both cells reach the published transistor counts, 18 and 14.
 fu_th12_1 (5 sites, as wide as sky130_fd_sc_hd__or2_1) places the output inverter on the left and the NOR pair on its right, so the two NMOS share their ZN drain between the A and B gates.
 ZN runs in a li1 lane just above the NMOS, from the PMOS drain strap at the right edge to the inverter's poly contact, and the A and B pins rise from their poly contacts over the PMOS on the tracks at x = 1.15 and 1.61 um.
 It is wired in li1 and poly alone.
+
+fu_th34w2_1 (13 sites, against 25 for its four-cell twin) places its eleven poly columns in the order ZN (the output inverter), Z, A, A, Z, D, C, B, B, C, D, with the Z output column at the left edge.
+The NMOS row is one diffusion, shared with the inverter through its ground contact, and the PMOS row has one break between the inverter's supply contact and the network.
+The two A columns and the two B columns share poly bars, and the first n1 contact sits on a small diffusion bulge so that the li1 wire joining the two nearest ZN contacts passes beneath it.
+Z runs in met1 along the top of the left half to its two columns and D along the top of the right half, C runs in met1 along the bottom between its two columns, and ZN rises in one short met1 wire from its NMOS contact to the foot of the PMOS.
 
 fu_tap has the ports VGND and VPWR only, as the kit's tapvpwrvgnd_1.
 Its n-tap ties the nwell to VPWR and its p-tap ties the substrate to VGND through li1 and the rails.
@@ -151,8 +165,9 @@ These medians were measured by signoff 1.6c, with the ss Liberty given, on the t
 The kit's ss table is the one that is off, because sky130_fd_sc_hd__inv_1 at 0.01 ns and 25.4 fF rises in 290 ps and falls in 142 ps in the characteriser and in an independent ngspice run alike, against 245 and 181 ps interpolated in the kit's ss table, and tests/kit_ss.test holds all three within 1%.
 
 Each threshold gate has an own bench that drives it through every input edge of every reachable state in one ngspice session per corner, the partial-NULL holds included, and samples Z 0.1 ns before each 2 ns step ends.
-signoff's spec check runs the four benches below on the extracted netlists at both corners, and holds each bench's count of samples of Z more than 10% of the supply from the state table to zero.
-The bench of fu_th12_1 is written by char/sequence_bench.tcl from its state table: the walk takes an untaken edge of the present state where there is one and otherwise the shortest way to the nearest state that still has one.
+signoff's spec check runs the five benches below on the extracted netlists at both corners, and holds each bench's count of samples of Z more than 10% of the supply from the state table to zero.
+The benches of fu_th12_1 and fu_th34w2_1 are written by char/sequence_bench.tcl from the state tables: the walk takes an untaken edge of the present state where there is one and otherwise the shortest way to the nearest state that still has one.
+fu_th34w2_1 holds Z high in all fifteen states with an input high, A alone and D alone among them, and its bench passes through each of them.
 
 ===================================  ===========  ======  =====  =====
 Bench                                Cell         States  Edges  Steps
@@ -161,6 +176,7 @@ char/benches/th22_sequences.sp       fu_th22_1    6       12     16
 char/benches/th23_sequences.sp       fu_th23_1    11      33     46
 char/benches/th33w2_sequences.sp     fu_th33w2_1  12      36     47
 char/benches/th12_sequences.sp       fu_th12_1    4       8      10
+char/benches/th34w2_sequences.sp     fu_th34w2_1  23      92     146
 ===================================  ===========  ======  =====  =====
 
 6 Routed block
@@ -169,10 +185,11 @@ char/benches/th12_sequences.sp       fu_th12_1    4       8      10
 The block block/source/every.v is two bits of a dual-rail NCL ripple-carry chain between two register stages, and uses every row cell of the library.
 The operands a0, b0, a1 and b1 and the carry-in ci pass an input register of fu_th22_1 gates, one for each rail, gated by the acknowledge of the output stage.
 Each carry rail is a fu_th23_1 of the three rails of the same sense, so c1 is the majority of a0, b0 and ci, and c2 the majority of a1, b1 and c1.
-The carries pass an output register of fu_th22_1 gates gated by the receiver's request ki.
+Each rail of the first bit's sum s0 is a fu_th34w2_1 whose weighted input A is the carry rail c1 of the other sense and whose other inputs are the rails of a0, b0 and ci of its own sense.
+The carries and the sum pass an output register of fu_th22_1 gates gated by the receiver's request ki.
 
 A dual-rail pair is complete when either rail is high.
-Each operand pair is detected by a fu_th12_1 of its two rails.
+Each operand pair and the sum pair are detected by a fu_th12_1 of their two rails.
 Each carry pair is detected by a fu_th33w2_1 whose weighted input A is the request that gates the pair's register, and whose inputs B and C are the two rails.
 The request rises before either rail can and falls before both rails return, so that gate too is high exactly while the pair holds DATA.
 The detections are joined by fu_th22_1 trees and inverted by fu_inv_1 into the acknowledges ko and, inside the block, the acknowledge of the output stage.
@@ -180,7 +197,7 @@ The detections are joined by fu_th22_1 trees and inverted by fu_inv_1 into the a
 The carries are not input-complete, because a carry is set by two operands without the third.
 The acknowledge to the input register therefore waits for the input completion as well as the output one, so that a late operand is never refused by a register that has already been released.
 The testbench block/source/every_tb.v applies all 32 operand patterns as DATA waves, each followed by a NULL wave, with the five pairs arriving one at a time in a rotating order.
-It checks both carries against the majority functions, that no output pair has both rails high, that ko stays put until the last pair has changed, and that a stalled receiver holds the next DATA wave unacknowledged.
+It checks both carries against the majority functions and the sum against the parity of a0, b0 and ci, that no output pair has both rails high, that ko stays put until the last pair has changed, and that a stalled receiver holds the next DATA wave unacknowledged.
 Icarus Verilog runs it on the cells' Verilog models in every run of the tests (tests/block.test), with five netlists that each plant one fault (an operand detection that sees one rail, a completion tree that misses the carry-in, a release on the output completion alone, a wrong carry and a missing acknowledge) and must fail.
 
 OpenROAD-flow-scripts places and routes the block on a platform that `make` writes from sky130hd under build/platform/source, with fu_tap as the tap cell, fu_fill as the filler, OR_SEED 7 and a core utilisation of 50%.
@@ -359,14 +376,14 @@ A pad is at least the li1 width across.
 A pad that would come within the spacing of the pin's own li1 without touching it would leave a notch, so it is merged with that shape into their bounding rectangle, which must then keep the spacing to every other net.
 The random draw of rule tables found a fu_th22_1 table whose two Z pads came out 0.095 um apart under the earlier snapper.
 The test pad_and_rail_cases_pass_signoff retargets that table and the fu_th23_1 rail table at its limit, and runs signoff's drc, lvs and lef checks on both cells between target fu_tap cells.
-With the committed tables every pin of the seven target cells reaches two crossings from the cuts alone, so no pad is drawn.
+With the committed tables every pin of the eight target cells reaches two crossings from the cuts alone, so no pad is drawn.
 The tests stretch fu_inv_1 with a table that leaves A on one crossing, which the snapper joins to the second one without touching Y, and fu_th22_1 with one that pushes B off its first track, whose pad towards A's column is stopped 0.16 um from A and logged.
 Small layouts hold the limits of the snapper: a pad 0.17 um from another net is drawn and one 0.165 um away is stopped, a pad 0.165 um from its own li1 is merged and one 0.17 um away is drawn alone, a merged pad that comes near another net is stopped, and a table width of 0.20 um widens a pad to 0.20 um.
 
-The tables of fu_th23_1, fu_th33w2_1 and fu_th12_1 follow fu_inv_1's, with one x cut in a free window between each pair of tracks and y cuts at 0.10, 1.40 and 2.60.
+The tables of fu_th23_1, fu_th33w2_1, fu_th12_1 and fu_th34w2_1 follow fu_inv_1's, with one x cut in a free window between each pair of tracks and y cuts at 0.10, 1.40 and 2.60.
 Their pin rows at 1.19 land on the track at 1.295, and the cut at 1.40 lies in the free window from 1.245 to 1.48 below their PMOS.
 
-The seven target cells pass every check of signoff/target.toml, the routed block of section 6 included, and the TH22, TH23, TH33W2 and TH12 sequence benches run on the target netlists at both corners.
+The eight target cells pass every check of signoff/target.toml, the routed block of section 6 included, and the TH22, TH23, TH33W2, TH12 and TH34W2 sequence benches run on the target netlists at both corners.
 doc/retarget.rst, written by `make retarget-report` from the committed Liberty and LEF of both libraries, sets every cell beside its target twin at entry (3, 3) of the tt tables and gives the crossings of every target pin.
 At commit 0ce65bb every cell is 1.28 times the source area (3.33/2.72 x 0.48/0.46), the delays and transitions of the logic cells are 0 to 3% longer, their energy 1 to 3% higher and their input capacitance 2 to 5% higher, and every target pin has two or more crossings.
 

@@ -46,6 +46,14 @@ namespace eval datasheet {
             rise     {o21a_1 B1  a21o_1 B1}
             fall     {or3_1 A  a21o_1 A2}
         }
+        fu_th34w2_1 {A Z} {
+            drives   {o31a_1 B1  or4_1 A}
+            loads    {o31a_1 {a211o_1 B1}  or4_1 {a211o_1 A2}}
+            others   {and3_1}
+            feedback {a211o_1 A1}
+            rise     {o31a_1 B1  a211o_1 B1}
+            fall     {or4_1 A  a211o_1 A2}
+        }
         fu_tap      {}    {drives {tapvpwrvgnd_1 {}}}
         fu_fill     {}    {drives {fill_1 {}}}
     }

@@ -207,6 +207,24 @@ check::case alter_error_lines {
     check::expect {[llength $found] == 1} "error lines found: $found"
 }
 
+# A stored cell's inner node zn is preset to the inverse of each held output
+# level, beside the output itself, so the op keeps the held state.
+check::case leakage_presets_inverse_node {
+    set netlist [file join $cases stuck_output.spice]
+    set model [char::model_of $tables fu_th22_1]
+    set nets [char::nets $netlist fu_th22_1]
+    check::expect {"zn" in $nets && "n1" in $nets && "vgnd" in $nets} "nets are $nets"
+    set deck [char::leakage_deck $model [char::corner tt_025C_1v80] $netlist models.spice \
+        [char::ports $netlist fu_th22_1]]
+    foreach state [dict get $deck states] k [lsearch -all [dict get $deck states] *] {
+        set level [dict get $state outputs Z]
+        set inverse [expr {(1 - $level) * 1.8}]
+        check::expect {[string first ".nodeset v(x$k.zn)=$inverse\n" [dict get $deck text]] >= 0} \
+            "state [dict get $state when] presets no zn of $inverse"
+    }
+    expect_error {char::nets $netlist fu_nokit_1} {holds no whole .subckt fu_nokit_1}
+}
+
 check::case corner_names {
     set corner [char::corner ff_n40C_1v95]
     check::expect {[dict get $corner temperature] == -40 && [dict get $corner vdd] == 1.95} "corner is $corner"

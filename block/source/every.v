@@ -4,12 +4,14 @@
 
 // Two bits of a ripple-carry chain between two NCL register stages. The
 // operands a and b and the carry-in ci are dual-rail (_t high for 1, _f high
-// for 0, both low for NULL), and the chain returns both carries c1 and c2.
-// Each carry rail is a TH23 of the three rails of the same sense. Each
-// register rail is a TH22 gated by the acknowledge of the stage after it, so
-// ki and ko are high to request DATA and low to request NULL.
+// for 0, both low for NULL), and the chain returns both carries c1 and c2 and
+// the sum s0 of the first bit. Each carry rail is a TH23 of the three rails of
+// the same sense, and each sum rail a TH34W2 whose weighted input is the
+// carry rail of the other sense. Each register rail is a TH22 gated by the
+// acknowledge of the stage after it, so ki and ko are high to request DATA and
+// low to request NULL.
 //
-// Each operand pair is detected by a TH12 of its two rails.
+// Each operand pair is detected by a TH12 of its two rails, as is the sum.
 // Each carry pair is detected by a TH33W2 whose weighted input is the request
 // that gates its register: that request rises before either rail can and
 // falls before both rails return, so the gate follows exactly the completion
@@ -32,6 +34,7 @@ module every (
     input  ki,
     output c1_t, c1_f,
     output c2_t, c2_f,
+    output s0_t, s0_f,
     output ko
 );
 
@@ -39,9 +42,10 @@ module every (
     wire a1_held_t, a1_held_f, b1_held_t, b1_held_f;
     wire ci_held_t, ci_held_f;
     wire carry1_t, carry1_f, carry2_t, carry2_f;
+    wire sum0_t, sum0_f;
     wire a0_done, b0_done, a1_done, b1_done, ci_done;
     wire bit0_done, bit1_done, operands_done, first_done;
-    wire c1_done, c2_done, second_done, stage_done, second_ko;
+    wire c1_done, c2_done, s0_done, carries_done, second_done, stage_done, second_ko;
 
     // ---- input register ----------------------------------------------------
     fu_th22_1 hold_a0_t (.A(a0_t), .B(second_ko), .Z(a0_held_t));
@@ -74,16 +78,24 @@ module every (
     fu_th23_1 carry2_true  (.A(a1_held_t), .B(b1_held_t), .C(carry1_t),  .Z(carry2_t));
     fu_th23_1 carry2_false (.A(a1_held_f), .B(b1_held_f), .C(carry1_f),  .Z(carry2_f));
 
+    // ---- sum of the first bit ----------------------------------------------
+    fu_th34w2_1 sum0_true  (.A(carry1_f), .B(a0_held_t), .C(b0_held_t), .D(ci_held_t), .Z(sum0_t));
+    fu_th34w2_1 sum0_false (.A(carry1_t), .B(a0_held_f), .C(b0_held_f), .D(ci_held_f), .Z(sum0_f));
+
     // ---- output register ---------------------------------------------------
     fu_th22_1 hold_c1_t (.A(carry1_t), .B(ki), .Z(c1_t));
     fu_th22_1 hold_c1_f (.A(carry1_f), .B(ki), .Z(c1_f));
     fu_th22_1 hold_c2_t (.A(carry2_t), .B(ki), .Z(c2_t));
     fu_th22_1 hold_c2_f (.A(carry2_f), .B(ki), .Z(c2_f));
+    fu_th22_1 hold_s0_t (.A(sum0_t),   .B(ki), .Z(s0_t));
+    fu_th22_1 hold_s0_f (.A(sum0_f),   .B(ki), .Z(s0_f));
 
     // ---- output completion -------------------------------------------------
     fu_th33w2_1 detect_c1   (.A(ki), .B(c1_t), .C(c1_f), .Z(c1_done));
     fu_th33w2_1 detect_c2   (.A(ki), .B(c2_t), .C(c2_f), .Z(c2_done));
-    fu_th22_1   join_second (.A(c1_done), .B(c2_done), .Z(second_done));
+    fu_th12_1   detect_s0   (.A(s0_t), .B(s0_f), .Z(s0_done));
+    fu_th22_1   join_carries (.A(c1_done), .B(c2_done), .Z(carries_done));
+    fu_th22_1   join_second (.A(carries_done), .B(s0_done), .Z(second_done));
     fu_th22_1   join_stage  (.A(second_done), .B(first_done), .Z(stage_done));
     fu_inv_1    ack_second  (.A(stage_done), .Y(second_ko));
 

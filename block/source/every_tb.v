@@ -14,7 +14,7 @@ module every_tb;
 
     reg  [PAIRS-1:0] rail_t, rail_f;    // pairs a0, b0, a1, b1, ci
     reg              ki;
-    wire             c1_t, c1_f, c2_t, c2_f, ko;
+    wire             c1_t, c1_f, c2_t, c2_f, s0_t, s0_f, ko;
 
     integer checks, failures;
     integer sent, received;
@@ -31,6 +31,7 @@ module every_tb;
         .ki   (ki),
         .c1_t (c1_t), .c1_f (c1_f),
         .c2_t (c2_t), .c2_f (c2_f),
+        .s0_t (s0_t), .s0_f (s0_f),
         .ko   (ko)
     );
 
@@ -92,25 +93,31 @@ module every_tb;
 
     // ---- receiver ----------------------------------------------------------
     // Each rail pair must hold one-hot DATA or NULL at every change.
-    always @(c1_t or c1_f or c2_t or c2_f) begin
-        if ((c1_t === 1'b1 && c1_f === 1'b1) || (c2_t === 1'b1 && c2_f === 1'b1))
+    always @(c1_t or c1_f or c2_t or c2_f or s0_t or s0_f) begin
+        if ((c1_t === 1'b1 && c1_f === 1'b1) || (c2_t === 1'b1 && c2_f === 1'b1)
+                || (s0_t === 1'b1 && s0_f === 1'b1))
             check(1'b0, "an output pair has both rails high");
     end
 
     always begin
-        bit carry1, carry2;
-        wait ((c1_t === 1'b1 || c1_f === 1'b1) && (c2_t === 1'b1 || c2_f === 1'b1));
+        bit carry1, carry2, sum0;
+        wait ((c1_t === 1'b1 || c1_f === 1'b1) && (c2_t === 1'b1 || c2_f === 1'b1)
+              && (s0_t === 1'b1 || s0_f === 1'b1));
         received = received + 1;
         check(received <= sent, "no output wave ahead of the inputs");
         carry1 = majority(wave_value[0], wave_value[1], wave_value[4]);
         carry2 = majority(wave_value[2], wave_value[3], carry1);
+        sum0   = wave_value[0] ^ wave_value[1] ^ wave_value[4];
         check(c1_t === carry1 && c1_f === !carry1,
               $sformatf("c1 is %0b for pattern %0d", carry1, wave_value));
         check(c2_t === carry2 && c2_f === !carry2,
               $sformatf("c2 is %0b for pattern %0d", carry2, wave_value));
+        check(s0_t === sum0 && s0_f === !sum0,
+              $sformatf("s0 is %0b for pattern %0d", sum0, wave_value));
         wait (!stall);
         #SETTLE ki = 1'b0;
-        wait (c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0);
+        wait (c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0
+              && s0_t === 1'b0 && s0_f === 1'b0);
         #SETTLE ki = 1'b1;
     end
 
@@ -139,6 +146,8 @@ module every_tb;
         force dut.carry2_t  = 1'b0;  force dut.carry2_f  = 1'b0;
         force dut.c1_t      = 1'b0;  force dut.c1_f      = 1'b0;
         force dut.c2_t      = 1'b0;  force dut.c2_f      = 1'b0;
+        force dut.sum0_t    = 1'b0;  force dut.sum0_f    = 1'b0;
+        force dut.s0_t      = 1'b0;  force dut.s0_f      = 1'b0;
         force dut.a0_done   = 1'b0;  force dut.b0_done   = 1'b0;
         force dut.a1_done   = 1'b0;  force dut.b1_done   = 1'b0;
         force dut.ci_done   = 1'b0;
@@ -146,6 +155,7 @@ module every_tb;
         force dut.operands_done = 1'b0;
         force dut.first_done    = 1'b0;
         force dut.c1_done   = 1'b0;  force dut.c2_done   = 1'b0;
+        force dut.s0_done   = 1'b0;  force dut.carries_done  = 1'b0;
         force dut.second_done   = 1'b0;
         force dut.stage_done    = 1'b0;
         force dut.second_ko     = 1'b0;
@@ -159,6 +169,8 @@ module every_tb;
         release dut.carry2_t;   release dut.carry2_f;
         release dut.c1_t;       release dut.c1_f;
         release dut.c2_t;       release dut.c2_f;
+        release dut.sum0_t;     release dut.sum0_f;
+        release dut.s0_t;       release dut.s0_f;
         release dut.a0_done;    release dut.b0_done;
         release dut.a1_done;    release dut.b1_done;
         release dut.ci_done;
@@ -166,13 +178,14 @@ module every_tb;
         release dut.operands_done;
         release dut.first_done;
         release dut.c1_done;    release dut.c2_done;
+        release dut.s0_done;    release dut.carries_done;
         release dut.second_done;
         release dut.stage_done;
         release dut.second_ko;
         #SETTLE ki = 1'b1;
         #SETTLE;
-        check(ko === 1'b1 && c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0,
-              "the cleared chain holds NULL");
+        check(ko === 1'b1 && c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0
+              && s0_t === 1'b0 && s0_f === 1'b0, "the cleared chain holds NULL");
 
         // ---- every pattern, flowing ----------------------------------------
         for (pattern = 0; pattern < PATTERNS; pattern = pattern + 1) begin
@@ -195,8 +208,8 @@ module every_tb;
 
         // ---- drained -------------------------------------------------------
         #TIMEOUT;
-        check(c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0 && ko === 1'b1,
-              "the chain drains to NULL");
+        check(c1_t === 1'b0 && c1_f === 1'b0 && c2_t === 1'b0 && c2_f === 1'b0
+              && s0_t === 1'b0 && s0_f === 1'b0 && ko === 1'b1, "the chain drains to NULL");
         check(received == sent, $sformatf("%0d waves received of %0d sent", received, sent));
 
         $display("every_tb: %0d waves, %0d checks, %0d failed", sent, checks, failures);

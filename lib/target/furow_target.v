@@ -276,5 +276,117 @@ module fu_th12_1 (
 endmodule
 `endcelldefine
 
+primitive fu_th34w2_1_udp (Z, A, B, C, D);
+    output Z;
+    input  A, B, C, D;
+    reg    Z;
+    table
+    //  A  B  C  D  :  Z  :  Z+
+        0  0  0  0  :  ?  :  0 ;
+        0  0  0  1  :  ?  :  - ;
+        0  0  0  x  :  0  :  - ;
+        0  0  1  0  :  ?  :  - ;
+        0  0  1  1  :  ?  :  - ;
+        0  0  1  x  :  ?  :  - ;
+        0  0  x  0  :  0  :  - ;
+        0  0  x  1  :  ?  :  - ;
+        0  0  x  x  :  0  :  - ;
+        0  1  0  0  :  ?  :  - ;
+        0  1  0  1  :  ?  :  - ;
+        0  1  0  x  :  ?  :  - ;
+        0  1  1  0  :  ?  :  - ;
+        0  1  1  1  :  ?  :  1 ;
+        0  1  1  x  :  1  :  - ;
+        0  1  x  0  :  ?  :  - ;
+        0  1  x  1  :  1  :  - ;
+        0  1  x  x  :  1  :  - ;
+        0  x  0  0  :  0  :  - ;
+        0  x  0  1  :  ?  :  - ;
+        0  x  0  x  :  0  :  - ;
+        0  x  1  0  :  ?  :  - ;
+        0  x  1  1  :  1  :  - ;
+        0  x  1  x  :  1  :  - ;
+        0  x  x  0  :  0  :  - ;
+        0  x  x  1  :  1  :  - ;
+        1  0  0  0  :  ?  :  - ;
+        1  0  0  1  :  ?  :  1 ;
+        1  0  0  x  :  1  :  - ;
+        1  0  1  0  :  ?  :  1 ;
+        1  0  1  1  :  ?  :  1 ;
+        1  0  1  x  :  ?  :  1 ;
+        1  0  x  0  :  1  :  - ;
+        1  0  x  1  :  ?  :  1 ;
+        1  0  x  x  :  1  :  - ;
+        1  1  0  0  :  ?  :  1 ;
+        1  1  0  1  :  ?  :  1 ;
+        1  1  0  x  :  ?  :  1 ;
+        1  1  1  0  :  ?  :  1 ;
+        1  1  1  1  :  ?  :  1 ;
+        1  1  1  x  :  ?  :  1 ;
+        1  1  x  0  :  ?  :  1 ;
+        1  1  x  1  :  ?  :  1 ;
+        1  1  x  x  :  ?  :  1 ;
+        1  x  0  0  :  1  :  - ;
+        1  x  0  1  :  ?  :  1 ;
+        1  x  0  x  :  1  :  - ;
+        1  x  1  0  :  ?  :  1 ;
+        1  x  1  1  :  ?  :  1 ;
+        1  x  1  x  :  ?  :  1 ;
+        1  x  x  0  :  1  :  - ;
+        1  x  x  1  :  ?  :  1 ;
+        1  x  x  x  :  1  :  - ;
+        x  0  0  0  :  0  :  - ;
+        x  0  0  1  :  1  :  - ;
+        x  0  1  0  :  1  :  - ;
+        x  0  1  1  :  1  :  - ;
+        x  0  1  x  :  1  :  - ;
+        x  0  x  1  :  1  :  - ;
+        x  1  0  0  :  1  :  - ;
+        x  1  0  1  :  1  :  - ;
+        x  1  0  x  :  1  :  - ;
+        x  1  1  0  :  1  :  - ;
+        x  1  1  1  :  ?  :  1 ;
+        x  1  1  x  :  1  :  - ;
+        x  1  x  0  :  1  :  - ;
+        x  1  x  1  :  1  :  - ;
+        x  1  x  x  :  1  :  - ;
+        x  x  0  1  :  1  :  - ;
+        x  x  1  0  :  1  :  - ;
+        x  x  1  1  :  1  :  - ;
+        x  x  1  x  :  1  :  - ;
+        x  x  x  1  :  1  :  - ;
+    endtable
+endprimitive
+
+`celldefine
+module fu_th34w2_1 (
+    Z, A, B, C, D
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Z;
+    input  A;
+    input  B;
+    input  C;
+    input  D;
+`ifdef USE_POWER_PINS
+    input  VPWR;
+    input  VGND;
+    input  VPB;
+    input  VNB;
+`endif
+
+    fu_th34w2_1_udp state (Z, A, B, C, D);
+
+    specify
+        (A => Z) = (0.257, 0.404);
+        (B => Z) = (0.343, 0.518);
+        (C => Z) = (0.335, 0.513);
+        (D => Z) = (0.339, 0.493);
+    endspecify
+endmodule
+`endcelldefine
+
 `default_nettype wire
 `endif

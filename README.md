@@ -10,7 +10,7 @@ A small NCL block is placed and routed with OpenROAD-flow-scripts to prove that 
 
 ## 1 Cells
 
-The library holds the cells below. fu_th34w2_1, fu_th22_2, fu_th44_1, fu_buf_2 and fu_tiehilo are still to be drawn and stand in signoff/pending. The datasheet (doc/datasheet.rst) gives their sizes, devices and timing.
+The library holds the cells below. fu_th22_2, fu_th44_1, fu_buf_2 and fu_tiehilo are still to be drawn and stand in signoff/pending. The datasheet (doc/datasheet.rst) gives their sizes, devices and timing.
 
 | Cell | Function | Transistors |
 |---|---|---|
@@ -19,6 +19,7 @@ The library holds the cells below. fu_th34w2_1, fu_th22_2, fu_th44_1, fu_buf_2 a
 | fu_th23_1 | Z set when any two of A, B and C are high, reset when all three are low, held otherwise | 18 |
 | fu_th33w2_1 | Z set when A and either B or C are high, reset when all three are low, held otherwise | 14 |
 | fu_th12_1 | Z high when A or B is high, low when both are low | 6 |
+| fu_th34w2_1 | Z set when A and any of B, C or D are high, or when B, C and D are all high, reset when all four are low, held otherwise | 22 |
 | fu_tap | ties nwell to VPWR and substrate to VGND | 0 |
 | fu_fill | filler | 0 |
 
