@@ -203,18 +203,19 @@ Icarus Verilog runs it on the cells' Verilog models in every run of the tests (t
 OpenROAD-flow-scripts places and routes the block on a platform that `make` writes from sky130hd under build/platform/source, with fu_tap as the tap cell, fu_fill as the filler, OR_SEED 7 and a core utilisation of 50%.
 Synthesis only copies the structural netlist, and the repair steps that would need a buffer cell are switched off, because the library has no buffer yet.
 The flow's tapcell command placed no tap on rows as short as these, so the platform's tap script places fu_tap at both ends of each row and at most 15 um apart.
-The instance counts of the routed block are below, from build/block/source/cells.txt of a build of commit 4770be5.
+The instance counts of the routed block are below, from build/block/source/cells.txt of a build of commit 0b476fc.
 
 ============  =========
 Cell          Instances
 ============  =========
-fu_th22_1     20
+fu_th22_1     23
 fu_th23_1     4
 fu_th33w2_1   2
-fu_th12_1     5
+fu_th12_1     6
+fu_th34w2_1   2
 fu_inv_1      2
-fu_tap        27
-fu_fill       203
+fu_tap        30
+fu_fill       251
 ============  =========
 
 The same netlist is placed and routed in target rows on a platform that `make LIBRARY=target` writes under build/target/platform/target.
@@ -223,21 +224,22 @@ The core's corner snaps to the row grid, so its margin is one row (3.33 um).
 The same tap script places fu_tap at both ends of each row and at most 15 um apart, and each row segment between two taps must hold its cells whole.
 A square core gives rows of 53 sites and segments of 25, where a fu_th23_1 (17 sites) leaves 8 that no other logic cell fills, and detailed placement failed on three fu_th22_1.
 An aspect ratio of 0.8 gave 7 rows of 61 sites and segments of 29 when the operand pairs were detected by fu_th33w2_1, which take 17 + 11, 17 + 9 + 3 or 11 + 9 + 9 sites.
-With fu_th12_1 (5 sites) in their place the build of 4770be5 has 6 rows of 58 sites, and the logic cells fill 86% of the core (its floorplan log), 92% with the taps.
+With fu_th12_1 (5 sites) in their place and the sum of the first bit added, the build of 0b476fc has 7 rows of 64 sites, and the logic cells fill 80% of the core (its floorplan log), 86% with the taps.
 The sky130hs platform's KLayout technology maps no routing layer to the kit's GDS layers (met1 lands on 5/0), so the GDS merge of the target block uses the sky130hd one, whose map is the same.
 The testbench runs on the same netlist with the target library's Verilog models in every run of the tests.
-The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit 4770be5.
+The instance counts of the routed target block are below, from build/target/block/target/cells.txt of a build of commit 0b476fc.
 
 ============  =========
 Cell          Instances
 ============  =========
-fu_th22_1     20
+fu_th22_1     23
 fu_th23_1     4
 fu_th33w2_1   2
-fu_th12_1     5
+fu_th12_1     6
+fu_th34w2_1   2
 fu_inv_1      2
-fu_tap        18
-fu_fill       29
+fu_tap        28
+fu_fill       61
 ============  =========
 
 7 Budgets
