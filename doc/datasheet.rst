@@ -253,7 +253,7 @@ CI must finish within 60 minutes on a build machine of eight cores or of two, an
 ----------------------------------------------
 
 The table below gives the core time of the characterisation and kit-twin stages on the same six cells and five kit twins at two corners, before and after the cut.
-The figures of 1955af8 were measured with the shell's time around `make -j8 char` and `make -j8 twins` in a work tree of that commit on the build machine on 2026-12-20, as user plus system time; those of 93f29d0 are the stage core times of its 8-core run record.
+The figures of 1955af8 were measured with the shell's time around `make -j8 char` and `make -j8 twins` in a work tree of that commit on the build machine on 2026-12-20, as user plus system time; those of 93f29d0 are the stage core times of its 8-core run record, committed in doc/runs at 8b292f7.
 
 ================  ================  ================  =====
 Stage             1955af8 (core-s)  93f29d0 (core-s)  Cut
@@ -283,10 +283,11 @@ For fu_th23_1 pin A at tt, A falling with B low, C high and Z high took 3.20 fJ 
 7.2 Stage times
 ---------------
 
-The table below gives the stage times of .ci/run on clean clones of 93f29d0, once on all eight cores of the build machine and once on two (taskset -c 0,1, while only light editing ran on the other six).
-In both runs the source and target configurations ended in SIGNOFF PASS with every fault caught and the kit configuration in SIGNOFF OPEN on its one pending row (section 5), the tests gave 368 passed, 0 failed and 1 listed miss, and build/ held 81 MB.
+The table below gives the stage times of .ci/run on clean clones of d47fc5b, with eight cells in each library, once on all eight cores of the build machine and once on two (taskset -c 0,1, with nothing else running).
+In both runs the source and target configurations ended in SIGNOFF PASS with every fault caught and the kit configuration in SIGNOFF OPEN on its one pending row (section 5), the tests gave 375 passed, 0 failed and 1 listed miss, and build/ held 109 MB.
 The tests stage runs its files side by side, as many as there are cores, each writing below build/tests/ in a folder named after the file.
-The 2-core run took 647 s against 1448 s for 2007d96 on the same cells.
+The 2-core run took 1127 s, against 647 s for 93f29d0 and 1448 s for 2007d96, both with six cells.
+fu_th34w2_1, the largest deck of the library so far, took 130 core-s at tt and 92 at ss in the 2-core run (its pin A deck 48 and 33 of them), and 119 and 106 in the 8-core run.
 
 .. include:: tables/budget_runs.rst
 
@@ -309,7 +310,8 @@ A group's wall time grows with its core time.
 
 .. include:: tables/budget.rst
 
-The characterisation groups (source, target, hd and hs twins) come to 17.9 of the 32.7 minutes priced on two cores, and signoff to 7.4.
+The characterisation groups (source, target, hd and hs twins) come to 21.7 of the 41.7 minutes priced on two cores, and signoff to 11.6.
+At the greatest cell's rate the 2-core price is 47.2 minutes, 2.8 under the 50 of the budget, and it rose from 36.3 minutes with six cells (the records of 93f29d0) because fu_th34w2_1, the largest circuit, takes more core time a transient than the cells before it, and signoff's own time grew with the two cells.
 The cut closes the open budget row, and the plan's priced figures of 71 minutes at 1955af8's speed and 51 after a one-third cut give way to these.
 
 8 Target library
