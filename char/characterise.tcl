@@ -8,38 +8,69 @@ source [file join [file dirname [info script]] device_models.tcl]
 namespace eval char {}
 
 # ---- netlist ----------------------------------------------------------------
-proc char::ports {netlist cell} {
+# The netlist's lines, with continuation lines joined to their statement.
+proc char::netlist_lines {netlist} {
     if {![file readable $netlist]} {
         error "netlist $netlist is missing (it is written by signoff extract)"
     }
-    set text [regsub -all {\n\+} [files::read $netlist] " "]
-    if {![regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
-        error "netlist $netlist holds no .subckt $cell"
+    return [split [regsub -all {\n\+} [files::read $netlist] " "] \n]
+}
+
+# The cell's subcircuit: its ports, its instances as their positional words
+# (nets, then the subcircuit called), and the subcircuits the netlist defines.
+proc char::subckt {netlist cell} {
+    set found ""
+    set instances {}
+    set defined {}
+    foreach line [char::netlist_lines $netlist] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            lappend defined [lindex $words 1]
+            if {[string equal -nocase [lindex $words 1] $cell]} {
+                set found [lrange $words 2 end]
+            }
+        } elseif {$first eq ".ends" && $found ne ""} {
+            return [dict create ports $found instances $instances defined $defined]
+        } elseif {$found ne "" && [string index $first 0] eq "x"} {
+            set positional [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            if {[llength $positional] < 2} {
+                error "netlist $netlist: instance [lindex $words 0] names no subcircuit"
+            }
+            lappend instances $positional
+        }
     }
-    return [regexp -all -inline {\S+} $ports]
+    error "netlist $netlist holds no whole .subckt $cell"
+}
+
+proc char::ports {netlist cell} {
+    return [dict get [char::subckt $netlist $cell] ports]
 }
 
 # Nets of the cell's subcircuit, in lower case.
 proc char::nets {netlist cell} {
-    set text [regsub -all {\n\+} [files::read $netlist] " "]
-    set inside 0
-    set nets {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq [string tolower $cell]} {
-            set inside 1
-            lappend nets {*}[lrange $words 2 end]
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            return [lsort -unique $nets]
-        } elseif {$inside && [string index [lindex $words 0] 0] eq "x"} {
-            foreach word [lrange $words 1 end-1] {
-                if {[string first = $word] < 0} {
-                    lappend nets $word
-                }
-            }
+    set subckt [char::subckt $netlist $cell]
+    set nets [dict get $subckt ports]
+    foreach instance [dict get $subckt instances] {
+        lappend nets {*}[lrange $instance 0 end-1]
+    }
+    return [lsort -unique [string tolower $nets]]
+}
+
+# Subcircuits that the cell's instances call and the netlist does not define.
+proc char::netlist_devices {netlist cell} {
+    set subckt [char::subckt $netlist $cell]
+    set devices {}
+    foreach instance [dict get $subckt instances] {
+        set name [lindex $instance end]
+        if {$name ni [dict get $subckt defined] && $name ni $devices} {
+            lappend devices $name
         }
     }
-    error "netlist $netlist holds no whole .subckt $cell"
+    if {[llength $devices] == 0} {
+        error "netlist $netlist calls no device of the kit"
+    }
+    return [lsort $devices]
 }
 
 proc char::check_ports {model ports netlist} {
@@ -593,7 +624,7 @@ proc char::characterise {arguments} {
     # the kit's models of this netlist's devices, for this process
     set models [file join $out models.spice]
     files::write $models [char::device_models [char::expand $char::models] \
-        [dict get $corner_info process] [char::netlist_devices $netlist]]
+        [dict get $corner_info process] [char::netlist_devices $netlist $cell]]
 
     if {$pin eq "leakage"} {
         set deck [char::leakage_deck $model $corner_info $netlist $models $ports]

@@ -10,45 +10,6 @@
 
 namespace eval char {}
 
-# ---- devices of a netlist ---------------------------------------------------
-# Subcircuits that instances call and the netlist does not define.
-proc char::netlist_devices {netlist} {
-    if {![file readable $netlist]} {
-        error "netlist $netlist is missing (it is written by signoff extract)"
-    }
-    set text [regsub -all {\n\+} [files::read $netlist] " "]
-    set defined {}
-    set called {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            lappend defined [lindex $words 1]
-        } elseif {[string index $first 0] eq "x"} {
-            set names {}
-            foreach word [lrange $words 1 end] {
-                if {[string first = $word] < 0} {
-                    lappend names $word
-                }
-            }
-            if {[llength $names] == 0} {
-                error "netlist $netlist: instance [lindex $words 0] names no subcircuit"
-            }
-            lappend called [lindex $names end]
-        }
-    }
-    set devices {}
-    foreach name [lsort -unique $called] {
-        if {$name ni $defined} {
-            lappend devices $name
-        }
-    }
-    if {[llength $devices] == 0} {
-        error "netlist $netlist calls no device of the kit"
-    }
-    return $devices
-}
-
 # ---- statements of a model file ---------------------------------------------
 # A file's top-level statements, each {kind name text line}, with a .subckt
 # block as one statement and continuation lines joined to their statement.

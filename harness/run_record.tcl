@@ -9,7 +9,7 @@
 # of the characteriser, read from the cpu file that char.mk writes beside its
 # result. harness/budget.tcl reads records to price the library.
 
-source [file join [file dirname [file normalize [info script]]] .. tcl files.tcl]
+source [file join [file dirname [file normalize [info script]]] .. char common.tcl]
 
 namespace eval record {}
 
@@ -73,19 +73,8 @@ proc record::decks {label folder} {
 
 # ---- entry ------------------------------------------------------------------
 proc record::main {arguments} {
-    set options [dict create stages "" cores "" commit "" results "" out ""]
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {![dict exists $options $name]} {
-            error "unknown option $key"
-        }
-        dict set options $name $value
-    }
-    dict for {name value} $options {
-        if {$value eq ""} {
-            error "option -$name is required"
-        }
-    }
+    set options [char::options $arguments \
+        [dict create stages REQUIRED cores REQUIRED commit REQUIRED results REQUIRED out REQUIRED]]
     dict with options {}
     if {![string is integer -strict $cores] || $cores < 1} {
         error "-cores takes a count, not '$cores'"
@@ -102,8 +91,7 @@ proc record::main {arguments} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[catch {record::main $argv} message]} {
-        puts stderr "run_record: $message"
-        exit 1
+    char::main "run_record" {
+        record::main $argv
     }
 }

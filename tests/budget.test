@@ -109,6 +109,15 @@ check::case result_without_cpu_fails {
     expect_error {record::decks source [file join $cases results]} {fu_th22_1/tt_025C_1v80/A has a result and no cpu file}
 }
 
+check::case record_options_refused {
+    set folder [check::scratch options]
+    set base [list -stages [file join $cases stages.txt] -commit abc1234 \
+        -results [list source [file join $cases results]] -out [file join $folder record.txt]]
+    expect_error {record::main [concat $base -cores eight]} {-cores takes a count, not 'eight'}
+    expect_error {record::main $base} {option -cores is required}
+    check::expect {![file exists [file join $folder record.txt]]} "a record was written"
+}
+
 check::case record_round_trip {
     set folder [check::scratch record]
     set copy [file join $folder results]

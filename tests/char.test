@@ -214,6 +214,7 @@ check::case leakage_presets_inverse_node {
     set model [char::model_of $tables fu_th22_1]
     set nets [char::nets $netlist fu_th22_1]
     check::expect {"zn" in $nets && "n1" in $nets && "vgnd" in $nets} "nets are $nets"
+    check::expect {"sky130_fd_pr__nfet_01v8" ni $nets} "a device name is taken for a net: $nets"
     set deck [char::leakage_deck $model [char::corner tt_025C_1v80] $netlist models.spice \
         [char::ports $netlist fu_th22_1]]
     foreach state [dict get $deck states] k [lsearch -all [dict get $deck states] *] {
@@ -299,10 +300,13 @@ check::case device_models_refusals {
 }
 
 check::case netlist_devices {
-    set devices [char::netlist_devices [file join $cases stuck_output.spice]]
+    set devices [char::netlist_devices [file join $cases stuck_output.spice] fu_th22_1]
     check::expect {$devices eq {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_hvt}} "devices are $devices"
-    expect_error {char::netlist_devices [file join $cases no_device.spice]} {calls no device}
-    expect_error {char::netlist_devices [file join $cases absent.spice]} {absent.spice is missing}
+    expect_error {char::netlist_devices [file join $cases no_device.spice] fu_th22_1} {calls no device}
+    expect_error {char::netlist_devices [file join $cases absent.spice] fu_th22_1} {absent.spice is missing}
+    set folder [check::scratch netlist_devices]
+    files::write [file join $folder bare.spice] ".subckt fu_th22_1 A Z\nX0 w=1 l=0.15\n.ends\n"
+    expect_error {char::netlist_devices [file join $folder bare.spice] fu_th22_1} {instance X0 names no subcircuit}
 }
 
 # ==============================================================================
