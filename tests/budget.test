@@ -143,3 +143,25 @@ check::case committed_budget_is_current {
             "doc/tables/$name differs from a fresh run; run make budget"
     }
 }
+
+# ---- budget verdict -----------------------------------------------------------
+# The made-up record prices the 2-core run at the greatest rate at some total
+# T; a limit just above T is met and one just below is not.
+check::case verdict_just_past_the_limit {
+    set record [budget::read_record [file join $cases even.txt]]
+    set upper 0.0
+    foreach group [budget::groups $record] {
+        set upper [expr {$upper + [dict get $group upper_wall]}]
+    }
+    set minutes [expr {$upper / 60.0}]
+    set saved $budget::limit_minutes
+    foreach {limit word} [list [expr {$minutes + 0.01}] under [expr {$minutes - 0.01}] over] {
+        set budget::limit_minutes $limit
+        set text [budget::budget_table [list $record]]
+        if {![regexp {, (under|over) the [0-9.]+ minutes} $text -> found] || $found ne $word} {
+            set budget::limit_minutes $saved
+            check::fail "a limit of [format %.2f $limit] minutes against [format %.2f $minutes] reads '[lindex [split [string trim $text] \n] end]'"
+        }
+    }
+    set budget::limit_minutes $saved
+}
